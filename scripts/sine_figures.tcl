@@ -29,7 +29,7 @@ proc measure {path} {
 
     # Measure wake and cycles from the enable edge
     set crossings [waveform::track $data $window $enable]
-    set wake [waveform::settling $data $window $crossings $enable $amplitude]
+    set wake [waveform::settling $data $window $crossings $enable]
     set cycles [waveform::cycles $crossings \
         [expr {$enable + $cycles_from}] [expr {$enable + $cycles_to}]]
 

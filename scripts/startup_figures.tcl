@@ -33,7 +33,7 @@ proc start_time {name path vdd} {
     set window [waveform::periods $data $start]
     set amplitude [waveform::amplitude $data $window]
     set crossings [waveform::track $data $window $reference]
-    set time [waveform::settling $data $window $crossings $reference $amplitude]
+    set time [waveform::settling $data $window $crossings $reference]
 
     waveform::progress startup_figures [format "%s: reference at %.2f us, %.4g nA final, start after %.2f us" \
         $name [expr {$reference * 1e6}] [expr {$amplitude * 1e9}] [expr {$time * 1e6}]]

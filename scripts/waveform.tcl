@@ -323,7 +323,7 @@ proc waveform::frequency {window} {
     }
 }
 
-# Largest excursion from offset in each half period, each {time magnitude}
+# Largest excursion from offset in each half period, each {time magnitude sign}
 proc waveform::extrema {data offset crossings} {
     set t [dict get $data t]
     set y [dict get $data iout]
@@ -341,7 +341,7 @@ proc waveform::extrema {data offset crossings} {
             }
         }
         if {$best ne ""} {
-            lappend result [list $best_time $best]
+            lappend result [list $best_time $best $direction]
         }
     }
     return $result
@@ -424,26 +424,45 @@ proc waveform::track {data window reference} {
 }
 
 # Time from the reference to the first extremum of the final run of
-# half-period extrema that lie within the settle band of the amplitude
-proc waveform::settling {data window crossings reference amplitude} {
+# half-period extrema that lie within the settle band of the window's
+# amplitude of the same sign. Each sign is held to its own final peak, because
+# offset and even harmonics leave the two half periods unequal.
+proc waveform::settling {data window crossings reference} {
     variable settle_band
 
     set path [dict get $data path]
-    set peaks [extrema $data [dict get $window offset] $crossings]
+    set offset [dict get $window offset]
+    foreach sign {1 -1} {
+        set sum($sign) 0.0
+        set count($sign) 0
+    }
+    foreach peak [extrema $data $offset [dict get $window crossings]] {
+        lassign $peak time magnitude sign
+        set sum($sign) [expr {$sum($sign) + $magnitude}]
+        incr count($sign)
+    }
+    foreach sign {1 -1} {
+        if {$count($sign) == 0} {
+            error "$path: the window holds no half period of each sign"
+        }
+        set final($sign) [expr {$sum($sign) / $count($sign)}]
+    }
+
+    set peaks [extrema $data $offset $crossings]
     if {[llength $peaks] == 0} {
         error [format "%s: no whole half period of iout after %.1f us" $path [expr {$reference * 1e6}]]
     }
-
     set settled [llength $peaks]
     for {set k [expr {[llength $peaks] - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $peaks $k 1] - $amplitude) > $settle_band * $amplitude} {
+        lassign [lindex $peaks $k] time magnitude sign
+        if {abs($magnitude - $final($sign)) > $settle_band * $final($sign)} {
             break
         }
         set settled $k
     }
     if {$settled == [llength $peaks]} {
-        error [format "%s: iout never settles within %g%% of %.4g nA" \
-            $path [expr {100 * $settle_band}] [expr {$amplitude * 1e9}]]
+        error [format "%s: iout never settles within %g%% of its final peaks (%.4g nA and %.4g nA)" \
+            $path [expr {100 * $settle_band}] [expr {$final(1) * 1e9}] [expr {$final(-1) * 1e9}]]
     }
     return [expr {[lindex $peaks $settled 0] - $reference}]
 }

@@ -293,6 +293,24 @@ test wake-3.6 {wake counts from the rising enable edge} {
     near [dict get $early wake_us] [expr {(100e-6 + $tau * log(20) - 20e-6) * 1e6}] 50
 } 1
 
+# Rising envelope on a shape whose positive peaks are 24% below its negative
+# ones (a second harmonic in cosine phase), as offset and mismatch leave them
+proc lopsided_tone {tau t} {
+    set start 20e-6
+    if {$t < $start} {
+        return 5e-9
+    }
+    set phase [expr {2.0 * $::pi * 1e4 * ($t - $start)}]
+    set gain [expr {1.0 - exp(-($t - $start) / $tau)}]
+    return [expr {5e-9 + 40e-9 * $gain * (sin($phase) + 0.12 * cos(2.0 * $phase))}]
+}
+
+set lopsided [sine [write_trace lopsided.dat -iout [list lopsided_tone $tau]]]
+
+test wake-3.7 {unequal half periods settle each against their own final peak} {
+    near [dict get $lopsided wake_us] [expected_wake rise $tau] 5
+} 1
+
 # Supply current sign
 
 puts stderr "writing the supply sign trace"

@@ -1,0 +1,70 @@
+* rutsine comparator: x at the triangle peaks, delay, frequency and current
+
+.include lib/bench_iref.sp
+
+* supplies, one a block
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Vddo vddo 0 {vdd}
+Vddg vddg 0 {vdd}
+Vsup vsup 0 {vdd}
+
+* reference and enable
+* The iref pin carries 3 pF of pad and wire, without which ngspice stops on it
+* with a timestep too small at some comparator edges.
+Ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+Vir irefm iref 0
+XCir irefm 0 cparasitic c=3p
+Xsrc vsup irefm bench_iref
+Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
+
+* loop under test
+Xo vddo 0 vtri vmid up dn park nb pb off rutsine_osc
+Xc vddc 0 vtri vmid nb pb park off up dn phase rutsine_cmp
+XCph phase 0 cparasitic c=5f
+
+* gain cell with its drains held at the shaper's level
+Xg vddg vtri vmid pb d5 d6 rutsine_gain
+Vd5 d5 0 {vdd-0.55}
+Vd6 d6 0 {vdd-0.55}
+
+.control
+save v(vtri) v(vmid) v(up) v(dn) i(vd5) i(vd6) i(vddc) i(vddo)
+tran 0.1u 600u
+let x = (i(vd6)-i(vd5))/(i(vd6)+i(vd5))
+
+* find one whole period after the start
+meas tran tu1 when v(up)=0.6 rise=1 td=300u
+meas tran tu2 when v(up)=0.6 rise=2 td=300u
+meas tran tdn when v(dn)=0.6 rise=1 td=$&tu1
+
+* take x just before each turn, clear of the switching spikes
+let tbh = tdn-50n
+let tbl = tu2-50n
+meas tran xhi find x at=$&tbh
+meas tran xlo find x at=$&tbl
+
+* time the delay from the static threshold x = (k-1)/(k+1), k = 11/5
+* Start 1 us after each turn, because the switching spikes cross it.
+let xth = 6/16
+let xthn = -xth
+let tsh = tu1+1u
+let tsl = tdn+1u
+meas tran txh when x=$&xth rise=1 td=$&tsh
+meas tran txl when x=$&xthn fall=1 td=$&tsl
+
+* average the supply currents over the period
+meas tran icmp avg i(vddc) from=$&tu1 to=$&tu2
+meas tran iosc avg i(vddo) from=$&tu1 to=$&tu2
+
+let xpk_hi = xhi
+let xpk_lo = -xlo
+let x_pk = (xpk_hi+xpk_lo)/2
+let td_hi_us = (tdn-txh)*1e6
+let td_lo_us = (tu2-txl)*1e6
+let td_us = (td_hi_us+td_lo_us)/2
+let freq_khz = 1e-3/(tu2-tu1)
+let icmp_na = -icmp*1e9
+let iosc_na = -iosc*1e9
+print x_pk xpk_hi xpk_lo td_us td_hi_us td_lo_us freq_khz icmp_na iosc_na
+.endc
