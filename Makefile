@@ -3,11 +3,15 @@
 CONFIG := signoff/rutsine.toml
 CORNER ?= tt
 
-.PHONY: sine test bench signoff pending clean
+.PHONY: setup sine test bench signoff pending clean
+
+# install the packages that the scripts use
+setup:
+	apt-get update -qq && apt-get install -y -qq tcl8.6 tcllib make
 
 # run the whole-circuit sine bench at one corner and print its figures
 sine:
-	signoff sim $(CONFIG) sine --corner $(CORNER)
+	signoff sim $(CONFIG) sine --corner $(CORNER) --samples 0
 
 # run one bench at one corner: make bench BENCH=cmp CORNER=ss_cold
 bench:

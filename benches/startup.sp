@@ -31,7 +31,7 @@ wrdata startup_ramp.dat v(vdd) i(Viout) i(Vdd) i(Viref)
 
 * find a top peak of the triangle (phase falls there) with en rising at 20 us
 alter @vctl[pwl] = [ 0 0 20u 0 20.1u 1 ]
-tran 0.2u 420u
+tran 0.2u 500u
 meas tran t_peak when v(phase)=0.5 fall=1 td=330u
 
 * drop en at that peak and raise it again 40 us later, within a period
