@@ -70,7 +70,7 @@ First review
      - The logic stayed on vdd in power-down and leaked 3 nA to 6 nA at 70 C.
      - high
      - Header switch on en, fill cells without decap, ready clamped low.
-     - ioff row with the logic in the powerdown bench (logic not built yet)
+     - open: ioff row with the logic in the powerdown bench, logic not built yet
    * - L4
      - Counting the reference at vdd while running but not in power-down
        weakened the ioff row.
@@ -90,7 +90,7 @@ First review
        other terms.
      - high
      - Pairs of 200 um2 a device, large static sinks, budget at 2 and 3 sigma.
-     - thd_mismatch row
+     - thd_mismatch row (open: missed on the schematic)
    * - B2
      - A 0.5 us comparator delay was not reachable, and a 9.8 kHz centre left
        3.8% at ss_hot.
@@ -107,7 +107,7 @@ First review
        large ones a 24 kHz well pole.
      - high
      - 220 um2 a device, wells of about 1.5 pF, followers of about 55 nA.
-     - thd_mismatch and loop_pm rows
+     - thd_mismatch and loop_pm rows (loop_ugf open: 38 kHz to 57 kHz)
    * - B5
      - The current budget missed the gate replica, the cascode biases and a
        second copy of I5 and I6, up to 0.79 uW.
