@@ -7,10 +7,9 @@ Iset set 0 10n
 XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo out set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* filter the setting and load the pin as its wire would
-* Without these ngspice can stop with a timestep too small on the setting node
-* at a fast comparator edge.
+* filter the setting
+* Without it ngspice can stop with a timestep too small on the setting node at
+* a fast comparator edge.
 Cset set vsup 1p
-Cpin out 0 1p
 .ends bench_iref
 

@@ -46,7 +46,7 @@ rutsine_core (spice/core.spice) holds the gain cell and the shaper, with ports v
 | followers M7 and M8 | 5 Iu each |
 | Total | 20 Iu nominal, 217 nA at tt (gain bench) |
 
-The total is over the 190 nA of the plan, because the sink line and the replica were not in it and the nb sinks in M1, M4 and the replica carry about 9% more than Iu at their drain voltage. In power-down the header opens VS, every mirror is off and the core draws 0.5 nA at ff_hot (shaper bench).
+The total is over the 190 nA of the rutsine architecture (section Blocks and current budget), because the sink line and the replica were not in it and the nb sinks in M1, M4 and the replica carry about 9% more than Iu at their drain voltage. In power-down the header opens VS, every mirror is off and the core draws 0.5 nA at ff_hot (shaper bench).
 
 ## Slope factors
 
@@ -84,7 +84,7 @@ All figures are from the schematic, each from the bench named, at the five corne
 | phase margin, worst (deg) | loop | 56.7 | 60.2 | 53.2 | 54.3 | 58.7 |
 | unity gain, lowest (kHz) | loop | 47.3 | 41.3 | 50.0 | 56.8 | 38.3 |
 
-The well loops meet the specification's 45 degrees at every corner. Their unity-gain frequency at I5 = 0.56 Iu is 38 kHz to 57 kHz (the lowest of each corner), short of the 100 kHz that the plan asks for (see the note on the well loop). The 10 kHz THD is 4 dB to 6 dB worse than the quasi-static one, mostly from the well loops, whose lag depends on the well current.
+The well loops meet the specification's 45 degrees at every corner. Their unity-gain frequency at I5 = 0.56 Iu is 38 kHz to 57 kHz (the lowest of each corner), short of the 100 kHz that the rutsine architecture asks for (see the note on the well loop). The 10 kHz THD is 4 dB to 6 dB worse than the quasi-static one, mostly from the well loops, whose lag depends on the well current.
 
 ## Benches
 

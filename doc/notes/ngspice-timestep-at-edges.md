@@ -7,7 +7,7 @@ with rshunt, abstol, reltol, the maximum step and the integration order, and
 each of those runs still stopped. The nominal run passed.
 
 The configuration's ngspice options now add trtol=1, which made the failing
-sample run through at about twice the CPU time, and the bench reference source
-carries 1 pF on its setting node and 1 pF on the iref pin, as the pin's wire
-would. With both, the whole configuration ran with no stop at any corner or
-sample.
+sample run through at about twice the CPU time. The bench reference source
+also carries 1 pF across its setting diode, after the startup bench at ss_cold
+and the gain bench at ss_hot still stopped with trtol=1 alone; with it both ran
+through.

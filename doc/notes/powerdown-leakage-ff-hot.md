@@ -8,8 +8,8 @@ thin-oxide NMOS of 0.5 um and 1 um length held off with V_DS = vdd. The kit's
 thin-oxide NMOS has a reverse short-channel effect: at ff_hot and V_GS = 0 a
 w=0.3u device leaks about 3.4 nA at l=1u but 0.3 nA at l=0.13u.
 
-The latch NMOS and the inverter NMOS are now minimum length, and the pull-up
-that held the pb follower's gate at vdd in power-down, which fed a sink unit's
-leakage, is removed (the follower's footer is already open then). The
-powerdown bench now gives 8.8 nA at ff_hot (schematic). The cmp bench still
-gives x_pk 0.425 and 0.442 at ff_hot and ss_cold.
+The latch NMOS are now minimum length, and the bias-ready inverter keeps its
+1 um NMOS, which sets its trip point, over a minimum-length footer that `on`
+opens in power-down. The powerdown bench now gives 8.0 nA at ff_hot
+(schematic), and the cmp bench still gives x_pk of 0.425 and 0.442 at ff_hot
+and ss_cold.
