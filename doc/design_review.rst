@@ -63,9 +63,10 @@ First review
      - Wake-up recharged gate lines of 9 pF to 19 pF at 20 nA, 190 us to
        380 us.
      - high
-     - The same boost acts on en; each line's capacitance and charging current
-       are listed with the bias block.
-     - wake row
+     - The same boost acts on en, and the timing capacitor is parked until
+       bias-ready.
+     - wake row (open: with 1 pF on the iref pin the charge dumped at enable
+       trips bias-ready early)
    * - L3
      - The logic stayed on vdd in power-down and leaked 3 nA to 6 nA at 70 C.
      - high

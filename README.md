@@ -2,8 +2,8 @@
 
 rutsine is a 10 kHz sine-current excitation source for a wearable bioimpedance
 front end on IHP SG13G2. It drives 40 nA peak into the body electrodes from
-about half a microwatt, and it wakes within two periods of the bias being ready,
-so that the chip can measure in short bursts. A relaxation oscillator ramps a
+about half a microwatt, and it reaches its final amplitude within about 160 us
+of enable, so that the chip can measure in short bursts. A relaxation oscillator ramps a
 2 pF cap_cmim between two thresholds, a weak-inversion PMOS pair turns the
 triangle into a differential current x, a back-gate translinear loop of
 sg13_lv_pmos in two n-wells maps x to z = (x - x^3)/(1 + x^2), and cascoded
@@ -34,7 +34,31 @@ current is a ratio of the chip's 10 nA reference, and nothing is trimmed.
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/rutsine.toml`,
+made by .ci/run on a clean clone of commit 5939139. Every block was simulated
+from its SPICE netlist (schematic), with estimated wire loads. The core is not
+drawn yet, so no figure comes from an extracted layout. The corner columns give
+the worst of tt, ss_cold, ff_hot, ff_cold and ss_hot.
+
+| Figure | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| THD | at most -28 dBc | -40.3 dBc | -33.1 dBc (ss_cold) | met on the schematic |
+| THD, 16 mismatch samples at tt | at most -28 dBc | | -23.3 dBc (sample 7) | missed |
+| THD, stretch | at most -34 dBc | -40.3 dBc | -33.1 dBc (ss_cold) | missed at ss_cold |
+| Frequency | 7.5 kHz to 12.5 kHz | 9.72 kHz | 7.98 kHz (ss_hot) to 11.45 kHz (ff_cold) | met on the schematic |
+| Peak output current | 30 nA to 50 nA | 42.7 nA | 38.6 nA (ss_cold) to 45.4 nA (ff_cold) | met on the schematic |
+| Peak output current, 16 mismatch samples at tt | 30 nA to 50 nA | | 28.8 nA to 81.9 nA | missed |
+| Wake-up to 5% of the final amplitude | at most 300 us | 133 us | 161 us (ss_cold) | met on the schematic |
+| Start-up from a supply ramp, and after a short power-down | at most 300 us | 165 us | 173 us (ss_cold) | met on the schematic |
+| Supply power, reference counted at vdd | at most 0.6 uW | 0.527 uW | | met on the schematic |
+| Power-down current, vdd and iref | at most 10 nA | 0.60 nA | 8.0 nA (ff_hot) | met on the schematic |
+| Whole periods from 300 us to 1.1 ms after enable | at least 5 | 7 | 6 (ss_hot) | met on the schematic |
+| Phase margin of the well loops | at least 45 degrees | 56.7 degrees | 53.2 degrees (ff_hot) | met on the schematic |
+
+The Verilog-A model, the control logic and the drawn core are not built yet,
+so their rows are not measured. The same run holds the project's own block
+rows. signoff/pending lists every row that is not met, each with its reason, and
+every part not built yet.
 
 ## Running it
 
