@@ -35,7 +35,8 @@ current is a ratio of the chip's 10 nA reference, and nothing is trimmed.
 ## Results at the typical corner
 
 The figures below come from one run of `signoff run signoff/rutsine.toml`,
-made by .ci/run on a clean clone of commit 5939139. Every block was simulated
+made by .ci/run on a clean clone of commit ddb7cf1 (a run on 5939139 gave the
+same figures). Every block was simulated
 from its SPICE netlist (schematic), with estimated wire loads. The core is not
 drawn yet, so no figure comes from an extracted layout. The corner columns give
 the worst of tt, ss_cold, ff_hot, ff_cold and ss_hot.
