@@ -4,7 +4,7 @@
 .include lib/bench_iref.sp
 .include lib/electrodes.sp
 
-* supply ramp from 0 V in 10 us, or steady
+* supply ramp from 0 V in 10 us, in both cases
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Xsrc vsup irefm bench_iref

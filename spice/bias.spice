@@ -47,9 +47,10 @@ XMmo vmid off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.
 XCm vmid vss cap_cmim w=18u l=18u
 
 * bias-ready detector
-* r is pulled up by one source unit against half a sink unit, so it rises only
-* once both lines carry most of Iu; its capacitor delays rdy by about 40 us so
-* that the lines of the other blocks settle first.
+* r is pulled up by one source unit against half a sink unit, and its capacitor
+* delays rdy so that the lines of the other blocks settle first. The lines'
+* start-up overshoot speeds the pull-up, so the delay runs from 11 us (ff_hot)
+* to 77 us (ss_cold) in the bias bench.
 XMrp r pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrn1 r nb rn vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrn2 rn nb vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
