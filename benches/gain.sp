@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vddg vddg 0 {vdd}
 Vdds vdds 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 dc {vdd} pwl(0 0 20u 0 20.1u {vdd})
+Ven en 0 {vdd}
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 

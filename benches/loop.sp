@@ -20,8 +20,10 @@ XCt vtri 0 cap_cmim w=36.5u l=36.5u
 * device under test and a replica gain cell to read x
 Xc vdd 0 vtri vmid nb pb off oa ob rutsine_core
 Xgr vdd vtri vmid pb r5 r6 rutsine_gain
-Er5 r5 0 xc.d5 0 1
-Er6 r6 0 xc.d6 0 1
+Er5 r5s 0 xc.d5 0 1
+Rr5 r5s r5 10k
+Er6 r6s 0 xc.d6 0 1
+Rr6 r6s r6 10k
 
 * output block with the electrode load
 Xout vdd 0 nb pb on oa ob iout rutsine_out

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddr vddr 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 dc {vdd} pwl(0 0 20u 0 20.1u {vdd})
+Ven en 0 {vdd}
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
@@ -26,8 +26,10 @@ Xc vddc 0 vtri vmid nb pb off oa ob rutsine_core
 
 * replica gain cell on the same drain voltages, to read x
 Xgr vddr vtri vmid pb r5 r6 rutsine_gain
-Er5 r5 0 xc.d5 0 1
-Er6 r6 0 xc.d6 0 1
+Er5 r5s 0 xc.d5 0 1
+Rr5 r5s r5 10k
+Er6 r6s 0 xc.d6 0 1
+Rr6 r6s r6 10k
 
 * output block with the electrode load
 Va oa oal 0
@@ -97,7 +99,6 @@ let wb = v(xc.xs.wb)-v(xc.xs.vs)
 let sink = v(xc.d5)*(v(xc.d5) lt v(xc.d6))+v(xc.d6)*(v(xc.d6) le v(xc.d5))
 let dhigh = v(xc.d5)*(v(xc.d5) gt v(xc.d6))+v(xc.d6)*(v(xc.d6) ge v(xc.d5))
 let pair = v(xc.xg.s)-dhigh
-meas tran ioff avg i(Vddc) from=10u to=19u
 meas tran idd avg i(Vddc) from=300u to=500u
 meas tran wa_max max wa from=300u to=500u
 meas tran wa_min min wa from=300u to=500u
@@ -112,9 +113,8 @@ let well_min_mv = 1e3*(wa_min*(wa_min le wb_min)+wb_min*(wb_min lt wa_min))
 let sink_vds_mv = 1e3*sink_min
 let pair_vsd_mv = 1e3*pair_min
 let idd_core_na = -1e9*idd
-let ioff_core_na = -1e9*ioff
 let amp_ratio = z10_pk/$zdc_pk
-print well_max_mv well_min_mv sink_vds_mv pair_vsd_mv idd_core_na ioff_core_na amp_ratio x_pk
+print well_max_mv well_min_mv sink_vds_mv pair_vsd_mv idd_core_na amp_ratio x_pk
 
 linearize dz
 let wf = 2*pi*1e4

@@ -23,12 +23,13 @@ XM5d ob g56 vs wa sg13_lv_pmos w=15u l=15u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XM6d oa g56 vs wb sg13_lv_pmos w=15u l=15u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * force M1 and M4 at Iu
-XN1 g12 nb vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XN4 g34 nb vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The loop needs I1 = I4 exactly and their absolute value not at all, so they
+* are 180 um2 sinks for their match.
+XN1 g12 nb vss vss sg13_lv_nmos w=1.5u l=120u ng=3 as=0.26p ad=0.26p ps=2.52u pd=2.52u
+XN4 g34 nb vss vss sg13_lv_nmos w=1.5u l=120u ng=3 as=0.26p ad=0.26p ps=2.52u pd=2.52u
 
-* S23 tail, 2 Iu
-XPt1 s23 pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPt2 s23 pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* S23 tail, 2 Iu, matched to the gain tail
+XPt s23 pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd=10.88u
 
 * gate lead
 * Each diode gate must move by -n/eta of its own well, and its 1.2 pF of gate
@@ -37,95 +38,65 @@ XPt2 s23 pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCg12 g12 wb cap_cmim w=12.1u l=12.1u
 XCg34 g34 wa cap_cmim w=12.1u l=12.1u
 
-* sink line from one source unit
-* The D5 and D6 sinks must equal the gain tail plus the S23 tail, both source
-* units, so they are mirrored from a source unit and not taken from nb. Stacks
-* of four cut the drain-voltage dependence of the long NMOS about three times.
-XPs ns pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNr00 ns ns nr0a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr01 nr0a ns nr0b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr02 nr0b ns nr0c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr03 nr0c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr10 ns ns nr1a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr11 nr1a ns nr1b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr12 nr1b ns nr1c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr13 nr1c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr20 ns ns nr2a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr21 nr2a ns nr2b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr22 nr2b ns nr2c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr23 nr2c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr30 ns ns nr3a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr31 nr3a ns nr3b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr32 nr3b ns nr3c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNr33 nr3c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sink line from one matched source unit
+* The D5 and D6 sinks must equal the gain tail and the S23 tail, so they are
+* mirrored from a local line that a matched source unit drives, not from nb.
+* Each sink and the line's diode is a stack of sixteen, which holds the sink
+* within 1.8% of the diode from 0.2 V to 0.72 V of V_DS, the range of D5 over
+* the corners. A single long NMOS gains 6% over the same range.
+XPs ns pb vdd vdd sg13_lv_pmos w=4.6u l=20u as=1.56p ad=1.56p ps=9.88u pd=9.88u
+XNr00 ns ns nr1 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr01 nr1 ns nr2 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr02 nr2 ns nr3 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr03 nr3 ns nr4 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr04 nr4 ns nr5 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr05 nr5 ns nr6 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr06 nr6 ns nr7 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr07 nr7 ns nr8 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr08 nr8 ns nr9 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr09 nr9 ns nr10 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr10 nr10 ns nr11 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr11 nr11 ns nr12 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr12 nr12 ns nr13 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr13 nr13 ns nr14 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr14 nr14 ns nr15 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr15 nr15 ns vss vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* D5 sink, 2 Iu
-XNa00 d5 ns na0a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa01 na0a ns na0b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa02 na0b ns na0c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa03 na0c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa10 d5 ns na1a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa11 na1a ns na1b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa12 na1b ns na1c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa13 na1c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa20 d5 ns na2a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa21 na2a ns na2b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa22 na2b ns na2c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa23 na2c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa30 d5 ns na3a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa31 na3a ns na3b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa32 na3b ns na3c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa33 na3c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa40 d5 ns na4a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa41 na4a ns na4b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa42 na4b ns na4c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa43 na4c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa50 d5 ns na5a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa51 na5a ns na5b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa52 na5b ns na5c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa53 na5c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa60 d5 ns na6a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa61 na6a ns na6b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa62 na6b ns na6c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa63 na6c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa70 d5 ns na7a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa71 na7a ns na7b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa72 na7b ns na7c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNa73 na7c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* D5 sink, 2 Iu, 400 um2
+XNa00 d5 ns na1 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa01 na1 ns na2 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa02 na2 ns na3 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa03 na3 ns na4 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa04 na4 ns na5 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa05 na5 ns na6 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa06 na6 ns na7 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa07 na7 ns na8 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa08 na8 ns na9 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa09 na9 ns na10 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa10 na10 ns na11 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa11 na11 ns na12 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa12 na12 ns na13 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa13 na13 ns na14 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa14 na14 ns na15 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa15 na15 ns vss vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* D6 sink, 2 Iu
-XNb00 d6 ns nb0a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb01 nb0a ns nb0b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb02 nb0b ns nb0c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb03 nb0c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb10 d6 ns nb1a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb11 nb1a ns nb1b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb12 nb1b ns nb1c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb13 nb1c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb20 d6 ns nb2a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb21 nb2a ns nb2b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb22 nb2b ns nb2c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb23 nb2c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb30 d6 ns nb3a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb31 nb3a ns nb3b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb32 nb3b ns nb3c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb33 nb3c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb40 d6 ns nb4a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb41 nb4a ns nb4b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb42 nb4b ns nb4c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb43 nb4c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb50 d6 ns nb5a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb51 nb5a ns nb5b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb52 nb5b ns nb5c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb53 nb5c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb60 d6 ns nb6a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb61 nb6a ns nb6b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb62 nb6b ns nb6c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb63 nb6c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb70 d6 ns nb7a vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb71 nb7a ns nb7b vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb72 nb7b ns nb7c vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNb73 nb7c ns vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* D6 sink, 2 Iu, 400 um2
+XNb00 d6 ns nb1 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb01 nb1 ns nb2 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb02 nb2 ns nb3 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb03 nb3 ns nb4 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb04 nb4 ns nb5 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb05 nb5 ns nb6 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb06 nb6 ns nb7 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb07 nb7 ns nb8 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb08 nb8 ns nb9 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb09 nb9 ns nb10 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb10 nb10 ns nb11 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb11 nb11 ns nb12 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb12 nb12 ns nb13 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb13 nb13 ns nb14 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb14 nb14 ns nb15 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb15 nb15 ns vss vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole of the well loops
 XCd5 d5 vss cap_cmim w=8.2u l=8.2u
@@ -136,16 +107,8 @@ XCd6 d6 vss cap_cmim w=8.2u l=8.2u
 * and keeps D5 low enough for the gain pair.
 XM7 vss d5 wa wa sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM8 vss d6 wb wb sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPa1 wa pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPa2 wa pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPa3 wa pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPa4 wa pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPa5 wa pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPb1 wb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPb2 wb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPb3 wb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPb4 wb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPb5 wb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPa wa pb vdd vdd sg13_lv_pmos w=5u l=5u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XPb wb pb vdd vdd sg13_lv_pmos w=5u l=5u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
 
 * well to substrate junctions
 * Each well is about 1500 um2 with 220 um of edge (four 15 um devices, the
