@@ -1,10 +1,11 @@
 * rutsine bias: line settling and bias-ready time
 
-.include lib/bench_iref.sp
+.include lib/fixture.sp
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 pwl(0 0 20u 0 20.1u {vdd})
+Vctl ctl 0 pwl(0 0 20u 0 20.1u 1)
+Xen ctl vsup en bench_enable
 Vir irefm iref 0
 Xsrc vsup irefm bench_iref
 

@@ -1,20 +1,17 @@
 * rutsine comparator: x at the triangle peaks, delay, frequency and current
 
-.include lib/bench_iref.sp
+.include lib/fixture.sp
 
 * supplies, one a block
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddo vddo 0 {vdd}
-Vddg vddg 0 {vdd}
 Vsup vsup 0 {vdd}
 
 * reference and enable
-* The iref pin carries 3 pF of pad and wire, without which ngspice stops on it
-* with a timestep too small at some comparator edges.
-Ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+Vctl ctl 0 pwl(0 0 1u 0 1.1u 1)
+Xen ctl vsup en bench_enable
 Vir irefm iref 0
-XCir irefm 0 cparasitic c=3p
 Xsrc vsup irefm bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
@@ -23,10 +20,13 @@ Xo vddo 0 vtri vmid up dn park nb pb off rutsine_osc
 Xc vddc 0 vtri vmid nb pb park off up dn phase rutsine_cmp
 XCph phase 0 cparasitic c=5f
 
-* gain cell with its drains held at the shaper's level
-Xg vddg vtri vmid pb d5 d6 rutsine_gain
-Vd5 d5 0 {vdd-0.55}
-Vd6 d6 0 {vdd-0.55}
+* gain cell into the shaper and output, its drain currents read on the way
+Xg vdd vtri vmid pb d5 d6 rutsine_gain
+Vd5 d5 s5 0
+Vd6 d6 s6 0
+Xs vdd 0 nb pb off s5 s6 oa ob rutsine_shaper
+Xout vdd 0 nb pb on oa ob iout rutsine_out
+Xload iout bench_load
 
 .control
 save v(vtri) v(vmid) v(up) v(dn) i(vd5) i(vd6) i(vddc) i(vddo)

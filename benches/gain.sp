@@ -1,14 +1,14 @@
 * rutsine gain cell: x(v) at DC and at 10 kHz, loaded with the shaper
 
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 
 * supplies, reference and bias
 Vdd vdd 0 {vdd}
 Vddg vddg 0 {vdd}
 Vdds vdds 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 {vdd}
+Vctl ctl 0 1
+Xen ctl vsup en bench_enable
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
@@ -29,8 +29,7 @@ Xs vdds 0 nb pb off d5 d6 oa ob rutsine_shaper
 * output block with the electrode load
 Xout vdd 0 nb pb on oa ob iout rutsine_out
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 .control
 echo "gain: DC sweep of vtri about vmid"

@@ -1,13 +1,13 @@
 * rutsine well loops: loop gain and phase margin over the input swing
 
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 .include ../spice/core.spice
 
 * supplies, reference and bias
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 {vdd}
+Vctl ctl 0 1
+Xen ctl vsup en bench_enable
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
@@ -28,8 +28,7 @@ Rr6 r6s r6 10k
 * output block with the electrode load
 Xout vdd 0 nb pb on oa ob iout rutsine_out
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 * AC current injection at each drain node and each well
 * The loop gain of the pair of nodes (D, W) is T = -Z_WD Z_DW / (Z_DD Z_WW), the

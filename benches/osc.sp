@@ -1,6 +1,6 @@
 * rutsine oscillator: charge against discharge slope and slope over the swing
 
-.include lib/bench_iref.sp
+.include lib/fixture.sp
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -8,21 +8,21 @@ Vddo vddo 0 {vdd}
 Vsup vsup 0 {vdd}
 
 * reference and enable
-* The iref pin carries 3 pF of pad and wire, without which ngspice stops on it
-* with a timestep too small at some comparator edges.
-Ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+Vctl ctl 0 pwl(0 0 1u 0 1.1u 1)
+Xen ctl vsup en bench_enable
 Vir irefm iref 0
-XCir irefm 0 cparasitic c=3p
 Xsrc vsup irefm bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
-* oscillator driven by the comparator, gain cell as the timing node's load
+* oscillator driven by the comparator, gain cell and shaper as the timing
+* node's load
 Xo vddo 0 vtri vmid up dn park nb pb off rutsine_osc
 Xc vdd 0 vtri vmid nb pb park off up dn phase rutsine_cmp
 XCph phase 0 cparasitic c=5f
-Xg vdd vtri vmid pb d5 d6 rutsine_gain
-Vd5 d5 0 {vdd-0.55}
-Vd6 d6 0 {vdd-0.55}
+Xg vdd vtri vmid pb s5 s6 rutsine_gain
+Xs vdd 0 nb pb off s5 s6 oa ob rutsine_shaper
+Xout vdd 0 nb pb on oa ob iout rutsine_out
+Xload iout bench_load
 
 .control
 save v(vtri) v(vmid) v(up) v(dn) i(vddo)

@@ -1,11 +1,11 @@
 * rutsine output stage: gain into the electrode load
 
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 pwl(0 0 5u 0 5.1u {vdd})
+Vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
+Xen ctl vsup en bench_enable
 Vir irefm iref 0
 Xsrc vsup irefm bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
@@ -20,8 +20,7 @@ XMbo ob setb vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 Xout vdd 0 nb pb on oa ob iout rutsine_out
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 .control
 save i(Viout) i(Vdd) v(oa) v(ob) v(iout)

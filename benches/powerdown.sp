@@ -1,8 +1,7 @@
 * rutsine whole circuit: supply current with enable low
 
 .include ../spice/rutsine.spice
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
@@ -10,14 +9,13 @@ Xsrc vsup irefm bench_iref
 Viref irefm iref 0
 
 * run for 200 us, then power down through a real edge
-Ven enr 0 pwl(0 0 20u 0 20.1u {vdd} 220u {vdd} 220.1u 0)
-Ren enr en 1k
+Vctl ctl 0 pwl(0 0 20u 0 20.1u 1 220u 1 220.1u 0)
+Xen ctl vsup en bench_enable
 
 Xdut vdd 0 iref en iout phase rutsine
 XCph phase 0 cparasitic c=5f
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 .control
 save i(Vdd) i(Viref) i(Viout)

@@ -1,7 +1,6 @@
 * rutsine shaper: z(x) at DC and at 10 kHz, well swing and headroom
 
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 .include ../spice/core.spice
 
 * supplies, reference and bias
@@ -9,7 +8,8 @@ Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddr vddr 0 {vdd}
 Vsup vsup 0 {vdd}
-Ven en 0 {vdd}
+Vctl ctl 0 1
+Xen ctl vsup en bench_enable
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
@@ -36,8 +36,7 @@ Va oa oal 0
 Vb ob obl 0
 Xout vdd 0 nb pb on oal obl iout rutsine_out
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 .control
 echo "shaper: DC sweep of vtri about vmid"

@@ -1,8 +1,7 @@
 * rutsine whole circuit: start-up from a supply ramp and from a short power-down
 
 .include ../spice/rutsine.spice
-.include lib/bench_iref.sp
-.include lib/electrodes.sp
+.include lib/fixture.sp
 
 * supply ramp from 0 V in 10 us, in both cases
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,14 +11,12 @@ Viref irefm iref 0
 
 * en tied to the supply in the ramp case, else driven from a 0/1 control
 Vctl ctl 0 pwl(0 1 1m 1)
-Een enr 0 vol='v(ctl)*v(vdd)'
-Ren enr en 1k
+Xen ctl vsup en bench_enable
 
 Xdut vdd 0 iref en iout phase rutsine
 XCph phase 0 cparasitic c=5f
 Viout iout load 0
-Xload load ret electrodes
-Vret ret 0 0.6
+Xload load bench_load
 
 .control
 save v(vdd) v(en) v(phase) i(Viout) i(Vdd) i(Viref)

@@ -190,15 +190,20 @@ proc waveform::average {data column from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Time where a column first or last rises through a level
-proc waveform::edge {data column level which} {
+# Time where a column first or last rises through a level, from time after
+# on, or falls through it with direction falls
+proc waveform::edge {data column level which {after {}} {direction rises}} {
     set t [dict get $data t]
     set y [dict get $data $column]
+    set sense [expr {$direction eq "falls" ? -1.0 : 1.0}]
     set found {}
     for {set i 1} {$i < [dict get $data count]} {incr i} {
+        if {$after ne "" && [lindex $t $i] <= $after} {
+            continue
+        }
         set y0 [lindex $y [expr {$i - 1}]]
         set y1 [lindex $y $i]
-        if {$y0 < $level && $y1 >= $level} {
+        if {$sense * $y0 < $sense * $level && $sense * $y1 >= $sense * $level} {
             set t0 [lindex $t [expr {$i - 1}]]
             set found [expr {$t0 + ($level - $y0) * ([lindex $t $i] - $t0) / ($y1 - $y0)}]
             if {$which eq "first"} {
@@ -207,7 +212,7 @@ proc waveform::edge {data column level which} {
         }
     }
     if {$found eq ""} {
-        error [format "%s: %s never rises through %.4g V" [dict get $data path] $column $level]
+        error [format "%s: %s never %s through %.4g V" [dict get $data path] $column $direction $level]
     }
     return $found
 }
@@ -263,16 +268,20 @@ proc waveform::rising {crossings} {
     return $times
 }
 
-# Window of whole periods from time start to the end of the record
-proc waveform::periods {data start} {
+# Window of whole periods from time start to time stop, or to the end of
+# the record where stop is empty
+proc waveform::periods {data start {stop {}}} {
     variable hysteresis_share
     variable hysteresis_floor
 
     set path [dict get $data path]
     set t [dict get $data t]
     set y [dict get $data iout]
+    if {$stop eq ""} {
+        set stop [lindex $t end]
+    }
     set start_us [format %.1f [expr {$start * 1e6}]]
-    if {[lindex $t end] <= $start} {
+    if {[lindex $t end] <= $start || $stop <= $start} {
         error "$path: the record ends before the window at $start_us us"
     }
 
@@ -281,7 +290,8 @@ proc waveform::periods {data start} {
     if {[lindex $t $i] < $start} {
         incr i
     }
-    set window [lrange $y $i end]
+    set j [locate $data $stop]
+    set window [lrange $y $i $j]
     set high [tcl::mathfunc::max {*}$window]
     set low [tcl::mathfunc::min {*}$window]
     set offset [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
@@ -289,7 +299,12 @@ proc waveform::periods {data start} {
 
     # Find the crossings, then again about the mean over whole periods
     foreach pass {raw whole} {
-        set crossings [crossings $data $offset $hysteresis $start]
+        set crossings {}
+        foreach crossing [crossings $data $offset $hysteresis $start] {
+            if {[lindex $crossing 0] <= $stop} {
+                lappend crossings $crossing
+            }
+        }
         set rising [rising $crossings]
         if {[llength $crossings] == 0} {
             error "$path: iout has no zero crossings after $start_us us"
@@ -359,7 +374,8 @@ proc waveform::amplitude {data window} {
     return [expr {$sum / [llength $peaks]}]
 }
 
-# THD in dBc from the harmonic bins of a DFT over the whole periods
+# THD, H2 and H3 in dBc from the harmonic bins of a DFT over the whole
+# periods, as a dict
 proc waveform::distortion {data window} {
     variable harmonics
 
@@ -403,24 +419,58 @@ proc waveform::distortion {data window} {
             set im [expr {$im - $sample * sin($omega * $m)}]
             incr m
         }
-        set power [expr {$re * $re + $im * $im}]
-        if {$k == 1} {
-            set fundamental $power
-        } else {
-            set harmonic_power [expr {$harmonic_power + $power}]
+        set power($k) [expr {$re * $re + $im * $im}]
+        if {$k > 1} {
+            set harmonic_power [expr {$harmonic_power + $power($k)}]
         }
     }
+    set fundamental $power(1)
     if {$fundamental <= 0} {
         error "$path: iout has no fundamental"
     }
 
-    # Clamp at -200 dBc so that an ideal sine still gives a finite figure
-    return [expr {10.0 * log10(max($harmonic_power / $fundamental, 1e-20))}]
+    # Clamp at -200 dBc so that an ideal sine still gives finite figures
+    return [dict create \
+        thd [expr {10.0 * log10(max($harmonic_power / $fundamental, 1e-20))}] \
+        h2 [expr {10.0 * log10(max($power(2) / $fundamental, 1e-20))}] \
+        h3 [expr {10.0 * log10(max($power(3) / $fundamental, 1e-20))}]]
 }
 
-# Crossings of iout from a reference time on, about the window offset
-proc waveform::track {data window reference} {
-    return [crossings $data [dict get $window offset] [dict get $window hysteresis] $reference]
+# Largest excursion of iout from offset inside [from, to]
+proc waveform::excursion {data offset from to} {
+    set t [dict get $data t]
+    set y [dict get $data iout]
+    set largest {}
+    for {set i [locate $data $from]} {$i < [dict get $data count]} {incr i} {
+        set time [lindex $t $i]
+        if {$time > $to} {
+            break
+        }
+        if {$time < $from} {
+            continue
+        }
+        set size [expr {abs([lindex $y $i] - $offset)}]
+        if {$largest eq "" || $size > $largest} {
+            set largest $size
+        }
+    }
+    if {$largest eq ""} {
+        error [format "%s: no sample from %.1f us to %.1f us" [dict get $data path] \
+            [expr {$from * 1e6}] [expr {$to * 1e6}]]
+    }
+    return $largest
+}
+
+# Crossings of iout from a reference time on, up to time stop where it is
+# given, about the window offset
+proc waveform::track {data window reference {stop {}}} {
+    set result {}
+    foreach crossing [crossings $data [dict get $window offset] [dict get $window hysteresis] $reference] {
+        if {$stop eq "" || [lindex $crossing 0] <= $stop} {
+            lappend result $crossing
+        }
+    }
+    return $result
 }
 
 # Time from the reference to the first extremum of the final run of

@@ -22,6 +22,11 @@ proc en_step {rise t} {
     expr {$t < $rise ? 0.0 : $::vdd}
 }
 
+# High from rise until fall, the sine bench's enable and power-down
+proc en_window {rise fall t} {
+    expr {($t >= $rise && $t < $fall) ? $::vdd : 0.0}
+}
+
 # High at start, low at 10 us, high again at rise, then low from 1.19 ms
 # to 1.195 ms, so that only the first rising edge gives the enable time.
 proc en_pulse {rise t} {
@@ -77,7 +82,7 @@ proc toggle_tone {t} {
 
 proc write_trace {name args} {
     set options [dict merge {
-        -duration 1.2e-3 -step 1e-7 -en {en_step 20e-6}
+        -duration 1.2e-3 -step 1e-7 -en {en_window 20e-6 1.15e-3}
         -iout {tone 40e-9 {} 0 flat 0} -ivdd -400e-9 -iiref 10e-9
     } $args]
     dict with options {}
@@ -203,7 +208,7 @@ test sine-1.7 {figures printed in order and nothing else on stdout} {
         lappend names $name
     }
     set names
-} {thd_dbc freq_khz amp_na wake_us power_uw cycles}
+} {thd_dbc h2_dbc h3_dbc freq_khz amp_na wake_us power_uw cycles on_excursion off_excursion}
 
 test sine-1.8 {window starts 500 us after the start of the record} {
     set figures [sine [write_trace stepped.dat -iout stepped_tone]]
@@ -243,6 +248,19 @@ test thd-2.5 {amplitude of unequal half periods against its computed peak} {
     set expected [expr {[expected_peak 40e-9 $mixed_harmonics] * 1e9}]
     near [dict get $mixed amp_na] $expected [expr {0.005 * $expected}]
 } 1
+
+set swapped_harmonics {2 0.02 3 0.01}
+set swapped [sine [write_trace swapped.dat -iout [list tone 40e-9 $swapped_harmonics 0 flat 0]]]
+
+test thd-2.6 {H2 and H3 of 1% second and 2% third harmonic to 0.1 dB} {
+    list [near [dict get $mixed h2_dbc] [expr {20 * log10(0.01)}] 0.1] \
+        [near [dict get $mixed h3_dbc] [expr {20 * log10(0.02)}] 0.1]
+} {1 1}
+
+test thd-2.7 {H2 and H3 of 2% second and 1% third harmonic to 0.1 dB} {
+    list [near [dict get $swapped h2_dbc] [expr {20 * log10(0.02)}] 0.1] \
+        [near [dict get $swapped h3_dbc] [expr {20 * log10(0.01)}] 0.1]
+} {1 1}
 
 # Wake
 
@@ -310,6 +328,54 @@ set lopsided [sine [write_trace lopsided.dat -iout [list lopsided_tone $tau]]]
 test wake-3.7 {unequal half periods settle each against their own final peak} {
     near [dict get $lopsided wake_us] [expected_wake rise $tau] 5
 } 1
+
+# Excursions at enable and power-down
+
+# Flat 5 nA until 50 us, a 40 nA sine after, with a pulse of on_size from
+# 22 us to 24 us and one of off_size from 1.15 ms to 1.1505 ms, where the
+# sine crosses zero
+proc kicked_tone {on_size off_size t} {
+    set level [tone 40e-9 {} 50e-6 flat 0 $t]
+    if {$t >= 22e-6 && $t < 24e-6} {
+        set level [expr {$level + $on_size}]
+    } elseif {$t >= 1.15e-3 && $t < 1.1505e-3} {
+        set level [expr {$level + $off_size}]
+    }
+    return $level
+}
+
+puts stderr "writing the excursion traces"
+set kicked [sine [write_trace kicked.dat -iout {kicked_tone 100e-9 -70e-9}]]
+set kicked_back [sine [write_trace kicked_back.dat -iout {kicked_tone -70e-9 100e-9}]]
+
+test excursion-3.8 {excursions of +100 nA at enable and -70 nA at power-down} {
+    list [near [dict get $kicked on_excursion] 2.5 0.05] \
+        [near [dict get $kicked off_excursion] 1.75 0.05]
+} {1 1}
+
+test excursion-3.9 {excursions of -70 nA at enable and +100 nA at power-down} {
+    list [near [dict get $kicked_back on_excursion] 1.75 0.05] \
+        [near [dict get $kicked_back off_excursion] 2.5 0.05]
+} {1 1}
+
+test excursion-3.10 {a clean sine gives excursions of one final peak} {
+    list [near [dict get $pure on_excursion] 1.0 0.02] [near [dict get $pure off_excursion] 1.0 0.02]
+} {1 1}
+
+# Power-down edge
+
+# 40 nA until 1 ms, where en falls, and 60 nA after
+proc late_step_tone {t} {
+    set peak [expr {$t < 1e-3 ? 40e-9 : 60e-9}]
+    return [tone $peak {} 0 flat 0 $t]
+}
+
+set stepped_off [sine [write_trace stepped_off.dat -en {en_window 20e-6 1e-3} -iout late_step_tone]]
+
+test window-3.11 {window ends at the power-down edge} {
+    list [near [dict get $stepped_off amp_na] 40.0 0.2] \
+        [near [dict get $stepped_off off_excursion] 1.5 0.03]
+} {1 1}
 
 # Supply current sign
 
@@ -417,6 +483,10 @@ test input-6.11 {enable never rising} {
 test input-6.12 {window without a whole period} {
     fails $sine_script {no whole period} [write_trace slow.dat -step 1e-6 \
         -iout {apply {t {expr {5e-9 + 40e-9 * sin(2.0 * $::pi * 1e3 * $t)}}}}]
+} {1 {} 1}
+
+test input-6.14 {enable never falling again} {
+    fails $sine_script {en never falls} [write_trace no_power_down.dat -en {en_step 20e-6}]
 } {1 {} 1}
 
 test input-6.13 {output that never settles} {

@@ -1,0 +1,41 @@
+* bench fixture
+
+* Bench equipment, not part of the IP. Every bench takes its reference,
+* enable driver and electrode load from here, so that the iref pin and iout
+* see the same source and load in every run.
+
+* reference source
+* A 10 nA setting mirrored onto the iref pin by a PMOS of the kit, so that the
+* pin sees a real compliance, with 3 pF of pad and wire on the pin.
+.subckt bench_iref vsup out
+Iset set 0 10n
+XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo out set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCpin out 0 cparasitic c=3p
+
+* filter the setting
+* Without it ngspice can stop with a timestep too small on the setting node at
+* a fast comparator edge.
+Cset set vsup 1p
+.ends bench_iref
+
+* enable driver
+* en follows the 0/1 control ctl at the bench supply, through 1 kohm. The
+* control's own waveform gives the edges.
+.subckt bench_enable ctl vsup en
+Een enr 0 vol='v(ctl)*v(vsup)'
+Ren enr en 1k
+.ends bench_enable
+
+* electrode load
+* Two electrodes of 100 kohm in parallel with 20 nF, in series through 500 ohm
+* of tissue, returning to 0.6 V. This is the body, not the IP, so its parts
+* are ideal.
+.subckt bench_load iout
+Re1 iout m1 100k
+Ce1 iout m1 20n
+Rt m1 m2 500
+Re2 m2 ret 100k
+Ce2 m2 ret 20n
+Vret ret 0 0.6
+.ends bench_load
