@@ -2,8 +2,10 @@
 
 CONFIG := signoff/rutsine.toml
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: setup sine test bench signoff pending clean
+.PHONY: setup sine test bench signoff pending clean layout gds layout-png
 
 # install the packages that the scripts use
 setup:
@@ -27,6 +29,14 @@ signoff:
 
 pending:
 	cat signoff/pending
+
+# draw rutsine_core and write build/gds/rutsine_core.gds
+layout gds:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+# plot the drawn core into doc/core_layout.png
+layout-png: gds
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

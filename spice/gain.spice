@@ -11,8 +11,4 @@ XMt s pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd=1
 XMa d5 vtri s vdd sg13_lv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb d6 vmid s vdd sg13_lv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* wire loads
-XCw1 s vdd cparasitic c=3f
-XCw2 d5 vdd cparasitic c=3f
-XCw3 d6 vdd cparasitic c=3f
 .ends rutsine_gain

@@ -38,65 +38,67 @@ XPt s23 pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd
 XCg12 g12 wb cap_cmim w=12.1u l=12.1u
 XCg34 g34 wa cap_cmim w=12.1u l=12.1u
 
-* sink line from one matched source unit
+* sink line from a matched source pair
 * The D5 and D6 sinks must equal the gain tail and the S23 tail, so they are
-* mirrored from a local line that a matched source unit drives, not from nb.
-* Each sink and the line's diode is a stack of sixteen, which holds the sink
-* within 1.8% of the diode from 0.2 V to 0.72 V of V_DS, the range of D5 over
-* the corners. A single long NMOS gains 6% over the same range.
-XPs ns pb vdd vdd sg13_lv_pmos w=4.6u l=20u as=1.56p ad=1.56p ps=9.88u pd=9.88u
-XNr00 ns ns nr1 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr01 nr1 ns nr2 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr02 nr2 ns nr3 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr03 nr3 ns nr4 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr04 nr4 ns nr5 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr05 nr5 ns nr6 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr06 nr6 ns nr7 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr07 nr7 ns nr8 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr08 nr8 ns nr9 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr09 nr9 ns nr10 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr10 nr10 ns nr11 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr11 nr11 ns nr12 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr12 nr12 ns nr13 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr13 nr13 ns nr14 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr14 nr14 ns nr15 vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNr15 nr15 ns vss vss sg13_lv_nmos w=2u l=6.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirrored 1:1 from a local line that a pair of the same source units drives,
+* not from nb. Each sink and the line's diode is a stack of sixteen, which
+* holds the sink within 1.8% of the diode from 0.2 V to 0.72 V of V_DS, the
+* range of D5 over the corners. A single long NMOS gains 6% over that range.
+* The 800 um2 of each sink keeps D5 against D6 to 0.4% (sigma), the largest
+* term of the shaper's zero.
+XPs ns pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd=10.88u
+XNr00 ns ns nr1 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr01 nr1 ns nr2 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr02 nr2 ns nr3 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr03 nr3 ns nr4 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr04 nr4 ns nr5 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr05 nr5 ns nr6 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr06 nr6 ns nr7 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr07 nr7 ns nr8 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr08 nr8 ns nr9 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr09 nr9 ns nr10 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr10 nr10 ns nr11 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr11 nr11 ns nr12 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr12 nr12 ns nr13 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr13 nr13 ns nr14 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr14 nr14 ns nr15 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNr15 nr15 ns vss vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* D5 sink, 2 Iu, 400 um2
-XNa00 d5 ns na1 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa01 na1 ns na2 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa02 na2 ns na3 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa03 na3 ns na4 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa04 na4 ns na5 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa05 na5 ns na6 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa06 na6 ns na7 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa07 na7 ns na8 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa08 na8 ns na9 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa09 na9 ns na10 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa10 na10 ns na11 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa11 na11 ns na12 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa12 na12 ns na13 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa13 na13 ns na14 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa14 na14 ns na15 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNa15 na15 ns vss vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* D5 sink, 2 Iu, 800 um2
+XNa00 d5 ns na1 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa01 na1 ns na2 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa02 na2 ns na3 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa03 na3 ns na4 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa04 na4 ns na5 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa05 na5 ns na6 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa06 na6 ns na7 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa07 na7 ns na8 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa08 na8 ns na9 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa09 na9 ns na10 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa10 na10 ns na11 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa11 na11 ns na12 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa12 na12 ns na13 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa13 na13 ns na14 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa14 na14 ns na15 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNa15 na15 ns vss vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* D6 sink, 2 Iu, 400 um2
-XNb00 d6 ns nb1 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb01 nb1 ns nb2 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb02 nb2 ns nb3 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb03 nb3 ns nb4 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb04 nb4 ns nb5 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb05 nb5 ns nb6 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb06 nb6 ns nb7 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb07 nb7 ns nb8 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb08 nb8 ns nb9 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb09 nb9 ns nb10 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb10 nb10 ns nb11 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb11 nb11 ns nb12 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb12 nb12 ns nb13 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb13 nb13 ns nb14 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb14 nb14 ns nb15 vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNb15 nb15 ns vss vss sg13_lv_nmos w=4u l=6.25u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* D6 sink, 2 Iu, 800 um2
+XNb00 d6 ns nb1 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb01 nb1 ns nb2 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb02 nb2 ns nb3 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb03 nb3 ns nb4 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb04 nb4 ns nb5 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb05 nb5 ns nb6 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb06 nb6 ns nb7 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb07 nb7 ns nb8 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb08 nb8 ns nb9 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb09 nb9 ns nb10 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb10 nb10 ns nb11 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb11 nb11 ns nb12 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb12 nb12 ns nb13 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb13 nb13 ns nb14 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb14 nb14 ns nb15 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNb15 nb15 ns vss vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * dominant pole of the well loops
 XCd5 d5 vss cap_cmim w=8.2u l=8.2u
@@ -110,18 +112,4 @@ XM8 vss d6 wb wb sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPa wa pb vdd vdd sg13_lv_pmos w=5u l=5u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
 XPb wb pb vdd vdd sg13_lv_pmos w=5u l=5u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u
 
-* well to substrate junctions
-* Each well is about 1500 um2 with 220 um of edge (four 15 um devices, the
-* follower and ties, in two halves). At the kit's 0.07 fF/um2 and 0.47 fF/um
-* at zero bias this is 0.2 pF.
-XCja wa vss cparasitic c=0.2p
-XCjb wb vss cparasitic c=0.2p
-
-* wire loads
-XCw1 vs vss cparasitic c=2f
-XCw2 g56 vss cparasitic c=2f
-XCw3 g12 vss cparasitic c=2f
-XCw4 g34 vss cparasitic c=2f
-XCw5 s23 vss cparasitic c=2f
-XCw6 ns vss cparasitic c=2f
 .ends rutsine_shaper
