@@ -48,6 +48,7 @@ let ze = z-zi
 let inside = abs(x) le 0.5
 let zea = abs(ze)*inside
 meas dc z_err_max max zea
+meas dc dv_zero find v(dv) when z=0
 meas dc dv_pos find v(dv) when x=0.44
 meas dc dv_neg find v(dv) when x=-0.44
 meas dc x_a find x at=-0.0125
@@ -64,7 +65,8 @@ let z_err_a = z_a-(x_a-x_a^3)/(1+x_a^2)
 let z_err_e = z_e-(x_e-x_e^3)/(1+x_e^2)
 let vamp = (dv_pos-dv_neg)/2
 let amp_mv = vamp*1e3
-print z_err_max z_err_a z_err_e x_a z_a x_b z_b x_c z_c x_d z_d x_e z_e amp_mv
+let zero_mv = 1e3*dv_zero
+print zero_mv z_err_max z_err_a z_err_e x_a z_a x_b z_b x_c z_c x_d z_d x_e z_e amp_mv
 set vamp = "$&vamp"
 
 echo "shaper: quasi-static triangle of x_pk 0.44"

@@ -152,3 +152,174 @@ Second review
      - The sine and loop decks must simulate the rutsine_core extracted in the
        same run and fail without it.
      - open: the core has no layout yet
+
+Review of the first cut
+-----------------------
+
+The first cut (schematic) met every row at the five corners but not under
+mismatch. It was run with mismatch left on in one group of devices at a time
+(mm_ok=0 on every other device), 16 fixed samples of the sine bench at tt each,
+and each finding below is a failing case from those runs. Status *open* means
+that the covering row is still on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The output stage alone spread the peak current from 31.8 nA to
+       65.3 nA (1 um2 thick-oxide mirrors, about 20% a device), and one
+       sample left the pull side off after the 2 Iu subtraction.
+     - high
+     - Class-A output with both gain mirrors PMOS, sized for a gain sigma of
+       2% a path, and a static 2 Iu from the output's own copy of the
+       shaper's sink line, with an idle of 6 nA against a 3-sigma offset
+       of about 0.45 nA.
+     - amp_mismatch, out_gain over 16 samples
+   * - F2
+     - The comparator's 4.5 um2 moving loads gave THD down to -27.9 dBc and
+       a frequency spread of 9.10 kHz to 10.24 kHz.
+     - high
+     - Static thick-oxide threshold sinks fed from one reference on the
+       tail's own line.
+     - thd_mismatch, cmp_centre and cmp_xpk_spread over 16 samples
+   * - F3
+     - The 12.5 um2 sinks that force M1 and M4 gave THD down to -29.5 dBc.
+     - high
+     - 180 um2 forcing sinks.
+     - thd_mismatch, shaper_zero over 16 samples
+   * - F4
+     - The shaper's unit sources and sinks spread the amplitude by about 8%.
+     - high
+     - Gain tail, S23 tail and sink-line feed as pairs of matched 92 um2
+       units, D5 and D6 sinks of 800 um2 mirrored 1:1 from the line.
+     - amp_mismatch
+   * - F5
+     - With 1 pF to 2 pF on the iref pin the wake-up reached 359 us at
+       ff_hot, and bias-ready was a delay.
+     - high
+     - One bench fixture with 3 pF on the pin for every bench; bias-ready
+       from a settled reference (slope of d) held for three slow time
+       constants.
+     - wake, startup, bias_ready at every corner
+   * - F6
+     - H2 of -35.5 dBc at ss_cold without mismatch, vmid ripple of 6 mV to
+       7 mV, well loops at 38 kHz to 57 kHz.
+     - medium
+     - The sine bench prints H2 and H3; vmid buffered; the loops' bandwidth
+       within the power row.
+     - thd_stretch, loop_ugf, vmid ripple row
+   * - F7
+     - shaper_z_err 0.060 at ff_hot (sinks 6% over the tails), osc_slope
+       0.974 at ff_hot.
+     - medium
+     - Sinks as stacks of sixteen from a line fed by the tails' own units;
+       z_err 0.013 to 0.017 at tt (shaper bench, schematic).
+     - shaper_z_err, osc_slope
+   * - F8
+     - The frequency moved by 5.1% sigma under mismatch.
+     - medium
+     - As F2, with the charge source and discharge mirror sized for 1%.
+     - freq_spread over 16 samples
+   * - F9
+     - 8.0 nA of power-down current at ff_hot and 0.527 uW at tt leave little
+       for the fixes and the logic.
+     - low
+     - Current budget per block (doc/architecture.md), table in the README
+       from a named run.
+     - ioff, power
+   * - F10
+     - Enable kicked iout with -219 nA and +79 nA at tt, up to 12 times the
+       final peak at ff_hot.
+     - low
+     - Output nodes held in power-down so that push and pull start together.
+     - on_excursion and off_excursion rows in the sine bench
+
+Review of the changed architecture
+----------------------------------
+
+The changed plan (class-AB output, static comparator thresholds, a
+follower-current window for bias-ready) was reviewed by one reviewer who had no
+part in it, by arithmetic and by small device runs of the reviewer's own at the
+corners. The plan was then changed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Thin-oxide threshold sinks sit at the detector's switching point,
+       0.165 V at ff_hot to 0.392 V at ss_cold; a stack of sixteen still
+       moved the threshold by 0.037 in x over the corners.
+     - high
+     - Thick-oxide static sinks (within 0.4% over the corners), their drain
+       capacitance counted in t_d.
+     - cmp_static and cmp_xpk at every corner
+   * - C2
+     - A large reference diode on nb with 20 fF on the pin oscillated (96 mV
+       peak to peak at tt, 1.23 V at ff_hot); a 10% iref step overshot 42%
+       at ss_cold with 3 pF.
+     - high
+     - Fixed compensation on the reference node, the reference kept small
+       enough, 45 degrees shown with 0 pF and 3 pF on the pin.
+     - bias loop margin row at every corner
+   * - C3
+     - A window of Iu/2 to 2 Iu on the follower current is crossed at every
+       swing and bounds the line only to a factor of two; with the pin at
+       vdd the lines were within 5% only after 170 us to 326 us.
+     - high
+     - Detect the reference's own error (slope of d) and hold it for three
+       slow time constants; wake budget redone with the reference's gate
+       load.
+     - bias_ready, wake, startup at every corner
+   * - C4
+     - A PMOS follower that discharges nb from its gate at 0 V passes 1.6 nA
+       to 13 nA, less than the line diode, so it barely helps.
+     - medium
+     - NMOS pull-down driven by an inverted error.
+     - wake at ss_cold
+   * - C5
+     - A pin clamp that conducts while en is low carries the reference's
+       10 nA into ioff; a static diode steals 2% to 8% of iref at ss_cold.
+     - medium
+     - No clamp; the reference settles with the pin's time constant, which
+       bias-ready waits for.
+     - ioff, wake
+   * - C6
+     - The budget recounted from the named parts came to 514 nA (0.617 uW),
+       with cascode biases, window copies and the vmid buffer uncounted.
+     - medium
+     - Class-A output at Iq = 6 nA with a 1:2 NMOS at the output, a 5 nA
+       slope detector, every branch listed; 466 nA (0.559 uW) budgeted.
+     - power, current table per block
+   * - C7
+     - An x offset of 0.030 (3 sigma of the budget's 0.010) alone gives
+       -27.9 dBc, over the row.
+     - medium
+     - D5 and D6 sinks of 800 um2 each, x-offset sigma 0.0082.
+     - thd_mismatch
+   * - C8
+     - A pull diode of W/L 0.1 sits at 76 mV to 95 mV at ff_hot, under
+       4 U_T, and the pull gain rose to 8.1.
+     - medium
+     - Pull diode of W/L 1/100 or less; the class-A output's pull diode is
+       carried at 21 nA with the same rule.
+     - out_gain at every corner
+   * - C9
+     - A vmid follower with the plan's levels does not fit at ss_cold, and
+       its output impedance peaks at 1.29 Mohm (Q about 3).
+     - medium
+     - Polarity, level shift and compensation specified, 45 degrees on the
+       running and parked loads, ripple bounded from the 10 kHz to 50 kHz
+       impedance.
+     - vmid ripple row

@@ -6,12 +6,13 @@
 
 * reference source
 * A 10 nA setting mirrored onto the iref pin by a PMOS of the kit, so that the
-* pin sees a real compliance, with 3 pF of pad and wire on the pin.
-.subckt bench_iref vsup out
+* pin sees a real compliance, with 3 pF of pad and wire on the pin unless a
+* bench asks for another value.
+.subckt bench_iref vsup out cpin=3p
 Iset set 0 10n
 XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo out set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCpin out 0 cparasitic c=3p
+XCpin out 0 cparasitic c={cpin}
 
 * filter the setting
 * Without it ngspice can stop with a timestep too small on the setting node at
