@@ -1,6 +1,8 @@
 * rutsine gain cell: x(v) at DC and at 10 kHz, loaded with the shaper
 
 .include lib/fixture.sp
+.include ../spice/gain.spice
+.include ../spice/shaper.spice
 
 * supplies, reference and bias
 Vdd vdd 0 {vdd}

@@ -1,6 +1,8 @@
 * rutsine oscillator: charge against discharge slope and slope over the swing
 
 .include lib/fixture.sp
+.include ../spice/gain.spice
+.include ../spice/shaper.spice
 
 * supplies
 Vdd vdd 0 {vdd}

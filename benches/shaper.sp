@@ -2,6 +2,7 @@
 
 .include lib/fixture.sp
 .include ../spice/core.spice
+.include ../spice/gain.spice
 
 * supplies, reference and bias
 Vdd vdd 0 {vdd}
