@@ -5,7 +5,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: setup sine test bench signoff pending clean layout gds layout-png
+.PHONY: setup sine test bench signoff pending clean layout gds layout-png rules
 
 # install the packages that the scripts use
 setup:
@@ -33,6 +33,10 @@ pending:
 # draw rutsine_core and write build/gds/rutsine_core.gds
 layout gds:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+# measure LU.b and the wide-metal spacing rules on the drawn core
+rules: gds
+	$(PYTHON_EXE) scripts/layout_rules.py build/gds/rutsine_core.gds --top rutsine_core
 
 # plot the drawn core into doc/core_layout.png
 layout-png: gds
