@@ -2,10 +2,12 @@
 
 CONFIG := signoff/rutsine.toml
 CORNER ?= tt
+CROSSINGS := ss_cold ff_hot_low sf fs tt_bcs tt_wcs
+BLOCK_BENCHES := bias osc cmp gain shaper out loop
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: setup sine test bench signoff pending clean layout gds layout-png rules
+.PHONY: setup sine test bench signoff pending clean layout gds layout-png rules crossings
 
 # install the packages that the scripts use
 setup:
@@ -29,6 +31,14 @@ signoff:
 
 pending:
 	cat signoff/pending
+
+# run the block benches once at the corner crossings, outside CI
+crossings: gds
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 -j 2 \
+			--out build/crossings/$$corner | tee build/crossings/$$corner.txt; \
+	done
 
 # draw rutsine_core and write build/gds/rutsine_core.gds
 layout gds:
