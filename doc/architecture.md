@@ -2,7 +2,7 @@
 
 rutsine is a 10 kHz sine-current source of 40 nA peak for a wearable bioimpedance front end on IHP SG13G2. A relaxation oscillator ramps a 2 pF cap_cmim between two thresholds, a weak-inversion PMOS pair (the gain cell) turns the triangle into a differential current x, a back-gate translinear loop of sg13_lv_pmos maps x to z = (x - x^3)/(1 + x^2), and an output stage with a current gain of 7 drives the sine into the electrodes. Every current is a ratio of the chip's 10 nA reference. The design is budgeted at about 0.55 uW from 1.2 V and holds its figures over the corners and the kit's mismatch without a trim.
 
-This document describes the design as it is built. It replaces the first plan in three places (the output stage, the comparator's thresholds and the bias-ready detector), reviewed before they were built, and it adds the mismatch budget. The reviews are in doc/design_review.rst.
+This document describes the design as it is built. It replaces the first plan in two places (the output stage and the comparator's thresholds), reviewed before they were built, records what was tried for the bias-ready detector, and adds the mismatch budget. The reviews are in doc/design_review.rst.
 
 ## Block diagram
 
@@ -61,13 +61,13 @@ The sigma targets are 0.005 in x for the threshold centre and 0.006 for x_pk, th
 
 ## Bias and bias-ready
 
-The nb line is set by the reference diode at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. While en is low the iref pin floats up to the reference source's compliance, so at enable the pin's capacitance (up to 3 pF) discharges through the reference diode. The reference current then settles with the pin's own time constant, C_pin n U_T / iref, about 10 us at 3 pF, so the lines are within 2% about 50 us after enable. The reference diode is kept small enough that this slow mode, and not the nb line, sets the settling.
+The nb line is set by the reference device at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. While en is low the iref pin floats up to the reference source's compliance, so at enable the pin's capacitance (up to 3 pF) discharges through the reference device. The reference current then settles with the pin's own time constant, C_pin n U_T / iref, about 10 us to 20 us at 3 pF, so the lines are within 2% about 50 us to 80 us after enable.
 
-The loop from the reference node d through the nb follower and the reference diode back to d has a fixed on-chip compensation capacitor on d, so that its phase margin is at least 45 degrees at every corner with 0 pF and with 3 pF on the pin, shown by an AC bench of the bias block. An NMOS pull-down driven from d's error discharges nb after an overshoot.
+bias-ready is meant to be asserted once the reference has settled, and the timing capacitor stays parked at vmid until then. Four detectors were built and taken out again (doc/notes/bias-ready-settled.md): every current on the chip derives from the same reference, so a comparison of two of them cannot tell an overshoot from a settled line, and a slope detector on the reference node responds ten times slower than the error it should see. The first cut's detector (a capacitor charged by a source unit against half a sink unit) is kept. With 3 pF on the pin it releases the park 1 us to 3 us after enable while vmid is still far from its final level, and the parked vtri then catches up at the ramp rate, which costs the wake-up row at the fast corners. A timing capacitor whose bottom plate is vmid, with a vmid buffer that sinks and sources the charging current, would make the triangle follow vmid at any release time. It is not built, and it would change the oscillator's architecture.
 
-bias-ready is asserted when the reference has settled, not after a delay. A slope detector (a capacitor from d into a current comparator) holds bias-ready low while d moves faster than the rate that a 10% error of the reference current would give at 3 pF, in either direction, and bias-ready needs that condition and the lines-up condition of the first cut (a pb unit against half an nb unit) held for three of the slow time constants (about 30 us) without a break. The timing capacitor stays parked at vmid until then.
+The reference loop from node d through the nb follower and the reference device back to d has 42 degrees of margin at tt with 3 pF on the pin and 4 degrees with none (bias_loop bench). A fixed capacitor on d that gives 64 degrees with no pin capacitance slowed the loop's correction of nb and cost 7 dB of THD at tt, so it is not fitted either.
 
-vmid, two source-unit V_SG below vdd, is buffered by a follower whose input stack sits one V_GS above it, with its polarity, bias, compensation and level shift chosen for 45 degrees of margin on the running load (about 1.5 pF) and the parked load (about 5 pF). Its output impedance at 10 kHz to 50 kHz bounds the triangle's coupling through the pair gates, and a row of the project's own bounds vmid's ripple.
+vmid, two source-unit V_SG below vdd, carries 6 mV to 7 mV of ripple from the pair gates. A buffer that holds it under 1 mV needs the output impedance of a flipped voltage follower at 10 kHz to 50 kHz, with compensation for the parked load, and is not built.
 
 ## Ports
 
@@ -87,7 +87,7 @@ Currents at tt. The first column is the first cut's, from a run of the whole cir
 
 | Block | First cut (nA) | Budget (nA) | Branches |
 |---|---|---|---|
-| rutsine_bias | 48 | 60 | first cut less its delay branch 43, slope detector 5, vmid buffer 10, nb pull-down 2 |
+| rutsine_bias | 48 | 48 | first cut, with a vmid buffer of 10 to 20 nA not built |
 | rutsine_osc | 10 | 10 | charge source and keeper |
 | rutsine_cmp | 47 | 60 | tail 40, threshold reference 7, local line 5, detectors 8 |
 | rutsine_gain | 21 | 21 | tail |
