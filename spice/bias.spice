@@ -47,18 +47,31 @@ XMmo vmid off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.
 XCm vmid vss cap_cmim w=18u l=18u
 
 * bias-ready detector
-* r is pulled up by one source unit against half a sink unit, and its capacitor
-* delays rdy so that the lines of the other blocks settle first. The lines'
-* start-up overshoot speeds the pull-up, so the delay runs from 11 us (ff_hot)
-* to 77 us (ss_cold) in the bias bench.
+* d sits in a narrow band only while the reference carries iref: above it
+* while the pin's charge still flows in, below it while nb is too high and the
+* reference sinks more than iref. u rises while d is below the band's low
+* edge and the thick-oxide device on d conducts above its high edge, and
+* either holds r at vss, so the hold capacitor only charges while the
+* reference is near iref. The hold is about 40 us at tt.
+XMun u d vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMup u pb vdd vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMru r u vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMrp r pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrn1 r nb rn vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrn2 rn nb vss vss sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMro r off vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMrd r d vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCr r vss cap_cmim w=26u l=26u
-XMr1n park r rf vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* release the park
+* The first stage is starved at Iu and its thick-oxide NMOS puts its threshold
+* near half of vdd, because r crosses it slowly. park is held high in
+* power-down.
+XMr1n park r rf vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMr1f rf on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMr1p park r vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMr1h rh pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr1p park r rh vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMpko park on vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMr2n rdy park vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMr2p rdy park vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

@@ -14,6 +14,12 @@ XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo out set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCpin out 0 cparasitic c={cpin}
 
+* define the pin in power-down
+* The source's own output resistance, which puts the floating pin at the
+* bench supply in the operating point, as a long power-down leaves it, and
+* adds under 10 pA at the pin's running voltage.
+Rpin out vsup 100G
+
 * filter the setting
 * Without it ngspice can stop with a timestep too small on the setting node at
 * a fast comparator edge.

@@ -46,8 +46,25 @@ corners (schematic), and each was taken out again.
    at 88 us to 167 us at four corners and never within 200 us at ff_hot, and
    the window's inverter drew 10 nA of static current.
 
-The first cut's detector is kept, and the case stays open in signoff/pending
-with the wake-up and start-up rows it costs. A timing capacitor whose bottom
+5. A band on d itself: d sits near its settled level only while the
+   reference carries iref, above it while the pin's charge flows in and below
+   it while nb is too high. An inverter with its thin-oxide NMOS on d flags d
+   below the band, the thick-oxide device of attempt 3 flags d above it, and
+   either holds the hold capacitor at vss; the park inverter is starved and
+   its threshold set by a thick-oxide NMOS, and park is held high in
+   power-down. The bias bench gave bias-ready 46 us (ff_hot) to 159 us
+   (ss_cold) after enable, and the sine bench a wake-up of 155 us at tt,
+   139 us at ff_hot, 134 us at ff_cold and 182 us at ss_hot (schematic with
+   the extracted core). At ss_cold the operating point of that run left the
+   floating iref pin at 0 V instead of the source's compliance, so the lines
+   started only as the pin charged, and the wake-up was 429 us. The bench
+   fixture now gives the pin the source's output resistance (100 Gohm to the
+   bench supply), which defines it in power-down.
+
+Attempt 5 is kept. Its band is a measure of the reference's settling, not a
+delay, but its edges are device thresholds that move with the corners, so the
+hold after it, and with it bias-ready, still spreads by three times over the
+corners. A timing capacitor whose bottom
 plate is vmid, so that the triangle follows vmid whenever the park is
 released, would remove the catch-up, but it needs a vmid buffer that sinks and
 sources the charging current, and it changes the oscillator's architecture.
