@@ -18,7 +18,7 @@ array set size {
     force_w 0.5         force_l 120         force_fingers 3
     sink_w 2            sink_l 6.25         stack 16
     sink_strips 4       line_strips 4
-    lead_side 12.1      pole_side 8.2
+    lead_side 12.1      pole_side 5.8
 }
 
 # Spacing of this layout, in um
