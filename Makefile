@@ -6,6 +6,7 @@ CROSSINGS := ss_cold ff_hot_low sf fs tt_bcs tt_wcs
 BLOCK_BENCHES := bias osc cmp gain shaper out loop
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+GDS := build/gds/rutsine_core.gds
 
 .PHONY: setup sine test bench signoff pending clean layout gds layout-png rules crossings
 
@@ -14,11 +15,11 @@ setup:
 	apt-get update -qq && apt-get install -y -qq tcl8.6 tcllib make
 
 # run the whole-circuit sine bench at one corner and print its figures
-sine:
+sine: $(GDS)
 	signoff sim $(CONFIG) sine --corner $(CORNER) --samples 0
 
 # run one bench at one corner: make bench BENCH=cmp CORNER=ss_cold
-bench:
+bench: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # run the measurement scripts' tests
@@ -26,14 +27,14 @@ test:
 	tclsh tests/all.tcl
 
 # run the whole sign-off
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 pending:
 	cat signoff/pending
 
 # run the block benches once at the corner crossings, outside CI
-crossings: gds
+crossings: $(GDS)
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 -j 2 \
@@ -44,12 +45,15 @@ crossings: gds
 layout gds:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
 
+$(GDS): layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
 # measure LU.b and the wide-metal spacing rules on the drawn core
-rules: gds
-	$(PYTHON_EXE) scripts/layout_rules.py build/gds/rutsine_core.gds --top rutsine_core
+rules: $(GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) --top rutsine_core
 
 # plot the drawn core into doc/core_layout.png
-layout-png: gds
+layout-png: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
 
 clean:
