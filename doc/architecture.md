@@ -51,13 +51,9 @@ Each path is sized by Pelgrom for a gain sigma of 2% (A_VT of 2.2 mV um for sg13
 
 ## Comparator thresholds
 
-The first cut compared each side's current with k times the other side's through moving diode loads of 4.5 um2, which gave each threshold a sigma of about 0.03 in x. Now each threshold rests on static devices only:
+The first cut compares each side's current with k times the other side's through moving diode loads of 4.5 um2, one set of loads for each threshold. Under 16 mismatch samples at tt the threshold centre spreads by 0.0176 in x (sigma) and x_pk by 0.0174 (cmp bench, schematic), the largest term of the shaper's x offset and of the frequency spread. Static threshold sinks on the tail's own line were tried in scratch and missed their delay and settling by a wide margin within the current budget (doc/notes/cmp-static-threshold.md).
 
-- The tail I_T = 4 Iu and a threshold reference of r I_T / 4 are units of one local PMOS line. The reference's ratio r is a count of identical units and series stacks, never a width ratio, and the reference's drain is held near the tail's drain voltage.
-- The reference feeds one thick-oxide NMOS diode, and two static thick-oxide copies of four units each (one on each side's detector node) sink r I_T. Their gates never move, so they can be as large as matching needs without adding delay. Thin-oxide sinks would follow the detector's switching point, which moves from 0.17 V (ff_hot) to 0.39 V (ss_cold), and move the threshold by 0.04 to 0.12 in x, while sg13_hv_nmos holds its current within 0.4%.
-- A copy's mismatch moves its own threshold only, and the diode's and the reference's move both thresholds together, which changes x_pk and leaves the centre.
-
-The sigma targets are 0.005 in x for the threshold centre and 0.006 for x_pk, the latter for the frequency budget. Each static copy is sized for 0.44% of current (about 2000 um2 of sg13_hv_nmos, static) and the shared parts for 0.3%. The copies' drain capacitance counts in the detector delay. The static threshold, from a DC sweep, is a row at every corner besides x_pk. The detectors, the NOR latch and the buffers are those of the first cut. The reference branch and its local line add about 12 nA.
+The comparator therefore shares one ratio between both thresholds. One diode load D and one ratioed copy K of k units serve both: while the triangle rises, D takes the vmid side's detector half and K's copy is compared with the vtri side's half on the single detector node N; while it falls, switches at the pair's drains exchange the two sides. Both thresholds then rest on the same D and K, so their mismatch moves both turning points outward or inward together and never moves their centre, which is left to the pair's own offset (about 0.002 in x with 200 um2 devices) and the switches' leakage. The shared loads can be made larger than the first cut's for a smaller x_pk spread, because one diode line now carries the gate capacitance that two carried. N rises once at each threshold and falls again as soon as the exchange takes effect, so the latch becomes a toggle: a master-slave pair of the first cut's NOR latches, clocked by N, keeps the state between pulses. The detectors, the buffers, the park behaviour and the ports stay as they are, and so does the current budget.
 
 ## Bias and bias-ready
 
