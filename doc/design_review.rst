@@ -323,3 +323,133 @@ corners. The plan was then changed for each finding.
        running and parked loads, ripple bounded from the 10 kHz to 50 kHz
        impedance.
      - vmid ripple row
+
+Review of the class-A output
+----------------------------
+
+The class-A output that replaced the class-AB split was reviewed by a second
+reviewer with no part in it, by arithmetic and by runs of the reviewer's own
+build of the plan on the real bias and shaper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At enable iout peaked at 2.7 times the final peak at tt and 12 times
+       (475 nA) at ff_hot, because the shaper's line and the output's own
+       line charge at different rates and the pull needs two mirrors.
+     - high
+     - Push and pull diodes clamped until the core has settled after
+       bias-ready.
+     - on_excursion and off_excursion at every corner
+   * - A2
+     - The pull's NMOS stage lags 1.5 us to 1.9 us in moderate inversion, so
+       the pull lags twice as long as the push; H2 of -40.6 dBc to -43.2 dBc.
+     - medium
+     - Lags matched on purpose; H2 of the stage at every corner.
+     - out_h2 at every corner
+   * - A3
+     - The quoted prototype's pull diode of W/L 0.25 sat at 76 mV at ff_hot
+       and its gain reached 7.59, outside the out_gain row.
+     - medium
+     - Pull diode of W/L 1/100 or less, results quoted from that build.
+     - out_gain at every corner
+   * - A4
+     - The budget left out the output's own sink line and three cascode bias
+       branches, about 115 nA in all and 0.601 uW for the chip.
+     - medium
+     - Every branch listed, cascode biases from one shared branch at a
+       fraction of Iu, referenced to vdd for the push.
+     - power, current_out
+   * - A5
+     - Thin-oxide cascodes at nodes A and B leaked 2.1 nA each at ff_hot in
+       power-down.
+     - medium
+     - Thick-oxide cascodes at A and B.
+     - ioff at every corner
+   * - A6
+     - The subtraction's offset is 0.24 nA to 0.36 nA sigma, not 0.15 nA; the
+       smallest remainder at 3 sigma is still 1.3 nA.
+     - low
+     - Iq sinks of about 100 um2, the offset stated.
+     - amp_mismatch
+
+Review of the shared-ratio comparator
+-------------------------------------
+
+The comparator with one ratio shared by both thresholds was reviewed by a
+third reviewer with no part in it, on the reviewer's own build in a reduced
+loop (bias, oscillator, comparator, gain cell into diode loads, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A toggle that is lost or taken twice leaves the state charging past the
+       upper threshold; N never rises again and vtri ran to 0.98 V at tt.
+     - high
+     - Recovery from a wrong state, shown by a bench case that starts beyond
+       a threshold.
+     - cmp bench recovery case
+   * - S2
+     - Thick-oxide exchange switches pass 5 nA only below 0.370 V at
+       ss_cold, under the detector's 0.387 V, so the triangle swung +-100 mV
+       at 3 kHz.
+     - high
+     - Thin-oxide switches, N's peak printed at ss_cold.
+     - cmp_xpk at ss_cold
+   * - S3
+     - The toggle's slow clock edge drew 85 nA at tt and 204 nA at ff_hot
+       against the first cut's 46 nA.
+     - high
+     - A regenerative fall or one starved clock buffer, within 60 nA.
+     - current_cmp, power
+   * - S4
+     - Shared loads move both turning points together, so x_pk spreads by
+       about 0.025 at the first cut's unit size; larger loads slow the diode
+       line past the delay row.
+     - high
+     - Diode fed from both halves of a side, sizes set for x_pk and t_d at
+       every corner.
+     - cmp_xpk_spread, cmp_td, freq_spread
+   * - S5
+     - Nothing resets the toggle during the park, so the first turn can go
+       the wrong way.
+     - medium
+     - Park as a reset of the toggle's charging state.
+     - startup toggle case
+   * - S6
+     - Power-down leakage rose from 2.70 nA to 4.51 nA at ff_hot.
+     - medium
+     - Toggle and buffers behind an en header.
+     - ioff at ff_hot
+   * - S7
+     - The cmp bench reads nodes that the scheme removes, and a DC sweep
+       through a toggle has no defined state.
+     - medium
+     - A bench-only way to force the state for the sweep.
+     - cmp_static, cmp_td
+   * - S8
+     - Read literally, the plan fed the diode from the vmid side while the
+       triangle rises, which runs vtri to the rail.
+     - low
+     - The diode takes the vtri side while rising.
+     - cmp_xpk
+   * - S9
+     - The pair offset with 200 um2 halves gives a centre sigma of 0.0025,
+       not 0.002.
+     - low
+     - Budget corrected.
+     - cmp_centre
