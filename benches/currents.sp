@@ -22,7 +22,7 @@ Xbias vbias 0 iref en on off nb pb vmid rdy park rutsine_bias
 Xosc vosc 0 vtri vmid up dn park nb pb off rutsine_osc
 Xcmp vcmp 0 vtri vmid nb pb park off up dn phase rutsine_cmp
 Xcore vcore 0 vtri vmid nb pb off oa ob rutsine_core
-Xout vout 0 nb pb on oa ob iout rutsine_out
+Xout vout 0 nb pb on rdy oa ob iout rutsine_out
 XCph phase 0 cparasitic c=5f
 Xload iout bench_load
 

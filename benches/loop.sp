@@ -12,6 +12,13 @@ Xen ctl vsup en bench_enable
 Xsrc vsup iref bench_iref
 Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
+* steer the operating point into the running state
+* With en high from the start, the self-biased reference also has a state
+* with almost no current, and the shaper one with D5 and D6 near the supply,
+* which a lone operating point can find. The start-up from enable is judged
+* by the bias and startup benches.
+.nodeset v(nb)=0.2 v(pb)=0.88 v(iref)=0.43 v(xb.d)=0.32 v(xc.d5)=0.52 v(xc.d6)=0.52
+
 * input offset about vmid, through the source impedance of the timing node
 Vdv dv 0 0
 Et vsrc 0 vol='v(vmid)+v(dv)'
@@ -26,8 +33,10 @@ Rr5 r5s r5 10k
 Er6 r6s 0 xc.d6 0 1
 Rr6 r6s r6 10k
 
-* output block with the electrode load
-Xout vdd 0 nb pb on oa ob iout rutsine_out
+* output block with the electrode load, released
+* Its bias-ready input is tied to on, because an operating point has no
+* bias-ready, and a clamped stage would lift oa and ob to the supply.
+Xout vdd 0 nb pb on on oa ob iout rutsine_out
 Viout iout load 0
 Xload load bench_load
 

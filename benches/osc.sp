@@ -23,7 +23,7 @@ Xc vdd 0 vtri vmid nb pb park off up dn phase rutsine_cmp
 XCph phase 0 cparasitic c=5f
 Xg vdd vtri vmid pb s5 s6 rutsine_gain
 Xs vdd 0 nb pb off s5 s6 oa ob rutsine_shaper
-Xout vdd 0 nb pb on oa ob iout rutsine_out
+Xout vdd 0 nb pb on rdy oa ob iout rutsine_out
 Xload iout bench_load
 
 .control

@@ -185,8 +185,9 @@ that the covering row is still on signoff/pending.
      - The comparator's 4.5 um2 moving loads gave THD down to -27.9 dBc and
        a frequency spread of 9.10 kHz to 10.24 kHz.
      - high
-     - Static thick-oxide threshold sinks fed from one reference on the
-       tail's own line.
+     - One threshold ratio shared by both thresholds (diode D and copy K,
+       exchanged at each turn), after static threshold sinks missed their
+       delay within the current budget.
      - thd_mismatch, cmp_centre and cmp_xpk_spread over 16 samples
    * - F3
      - The 12.5 um2 sinks that force M1 and M4 gave THD down to -29.5 dBc.
@@ -204,14 +205,15 @@ that the covering row is still on signoff/pending.
        ff_hot, and bias-ready was a delay.
      - high
      - One bench fixture with 3 pF on the pin for every bench; bias-ready
-       from a settled reference (slope of d) held for three slow time
-       constants.
+       from the reference node d held inside its settled band; a pin
+       pre-charge was built and taken out (open).
      - wake, startup, bias_ready at every corner
    * - F6
      - H2 of -35.5 dBc at ss_cold without mismatch, vmid ripple of 6 mV to
        7 mV, well loops at 38 kHz to 57 kHz.
      - medium
-     - The sine bench prints H2 and H3; vmid buffered; the loops' bandwidth
+     - The sine bench prints H2 and H3; a vmid buffer was built and taken
+       out again (not stable with the parked load); the loops' bandwidth
        within the power row.
      - thd_stretch, loop_ugf, vmid ripple row
    * - F7
@@ -237,7 +239,8 @@ that the covering row is still on signoff/pending.
      - Enable kicked iout with -219 nA and +79 nA at tt, up to 12 times the
        final peak at ff_hot.
      - low
-     - Output nodes held in power-down so that push and pull start together.
+     - Push and pull diodes clamped until enable, bias-ready and a settling
+       timer all hold, and at once at power-down.
      - on_excursion and off_excursion rows in the sine bench
 
 Review of the changed architecture

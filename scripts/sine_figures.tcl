@@ -29,8 +29,10 @@ proc measure {path} {
     set frequency [waveform::frequency $window]
     set amplitude [waveform::amplitude $data $window]
 
-    # Measure wake and cycles from the enable edge
-    set crossings [waveform::track $data $window $enable $disable]
+    # Measure wake and cycles from the enable edge to the window's end
+    # The output can react to en falling before en reaches half the supply,
+    # and the half period that this cuts short must not count as unsettled.
+    set crossings [waveform::track $data $window $enable [dict get $window last]]
     set wake [waveform::settling $data $window $crossings $enable]
     set cycles [waveform::cycles $crossings \
         [expr {$enable + $cycles_from}] [expr {$enable + $cycles_to}]]

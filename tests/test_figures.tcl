@@ -377,6 +377,23 @@ test window-3.11 {window ends at the power-down edge} {
         [near [dict get $stepped_off off_excursion] 1.5 0.03]
 } {1 1}
 
+# 40 nA sine that the IP cuts to -10 nA at 1.105 ms, 5 us into a half
+# period and before en falls at 1.15 ms, so that a half period of about 17 nA
+# ends before the edge
+proc early_cut_tone {t} {
+    if {$t >= 1.105e-3} {
+        return -10e-9
+    }
+    return [tone 40e-9 {} 0 flat 0 $t]
+}
+
+set early_cut [sine [write_trace early_cut.dat -iout early_cut_tone]]
+
+test window-3.12 {a half period cut short before the power-down edge leaves wake alone} {
+    list [dict exists $early_cut wake_us] [expr {[dict get $early_cut wake_us] < 100.0}] \
+        [near [dict get $early_cut amp_na] 40.0 0.2]
+} {1 1 1}
+
 # Supply current sign
 
 puts stderr "writing the supply sign trace"

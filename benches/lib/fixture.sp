@@ -11,7 +11,13 @@
 .subckt bench_iref vsup out cpin=3p
 Iset set 0 10n
 XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMo out set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo src set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The source reaches the pin through 1 kohm of wiring, with 0.1 pF of its
+* own. Tied straight to the pin's probe, it stopped ngspice with a timestep
+* too small in the first nanoseconds at ss_cold, and the wire alone stopped
+* it on the source's drain later in some runs.
+Rsrc src out 1k
+XCsrc src 0 cparasitic c=0.1p
 XCpin out 0 cparasitic c={cpin}
 
 * define the pin in power-down
@@ -22,8 +28,10 @@ Rpin out vsup 100G
 
 * filter the setting
 * Without it ngspice can stop with a timestep too small on the setting node at
-* a fast comparator edge.
-Cset set vsup 1p
+* a fast comparator edge. 1 pF was not enough at ff_cold, where the pin's
+* pre-charge and the comparator edges still stopped the startup and sine
+* benches there.
+Cset set vsup 100p
 .ends bench_iref
 
 * enable driver

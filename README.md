@@ -14,23 +14,25 @@ simulates extracted.
 
 ```
             +--------------------------------------------------------------+
- iref ----->| bias: nb and pb lines with follower boosts, vmid, bias-ready |
- en ------->|       and park, enable gating                               |
+ iref ----->| bias: nb and pb lines with follower boosts, settled-reference |
+ en ------->|       bias-ready, vmid, park, en gating                      |
             +----+-----------------+-----------------+---------------------+
-                 |                 |                 |
+                 |                 |                 | rdy
             +----v-----+   up/dn  +v-------------+   |
             | osc      |<---------| cmp          |---+---------------------> phase
-            | 2 pF MIM |--------->| thresholds,  |   |
-            +----+-----+   vtri   | latch        |   |
-                 | vtri, vmid     +--------------+   |
+            | 2 pF MIM |--------->| one ratio    |   |
+            +----+-----+   vtri   | D/K for both |   |
+                 | vtri, vmid     | thresholds   |   |
+                 |                +--------------+   |
             +----v-------------------------------+   |
             | core (drawn): gain cell drains     |   |
             |   into D5, D6; shaper, wells A, B  |   |
             +----+-------------------------------+   |
                  | oa = Iu(2 + z), ob = Iu(2 - z)    |
             +----v-------------------------------+   |
-            | out: DC taken off, push and pull   |<--+
-            |      with a gain of 7              |-----------------------> iout
+            | out: 2 Iu taken off by a matched   |<--+
+            |      line, push and pull x 7,      |-----------------------> iout
+            |      clamped until rdy and a timer |
             +------------------------------------+
 ```
 
@@ -91,13 +93,13 @@ The ready output and its control logic are not built yet.
 
 | Block | File | Function |
 |---|---|---|
-| rutsine_bias | spice/bias.spice | iref switch and reference, nb and pb lines with follower boosts, vmid two PMOS V_SG below vdd, bias-ready and park, enable buffer |
+| rutsine_bias | spice/bias.spice | iref switch, reference, nb and pb lines with follower boosts, vmid two PMOS V_SG below vdd, bias-ready from the settled reference, park, enable buffer |
 | rutsine_osc | spice/osc.spice | 2 pF cap_cmim, one PMOS source that sets both slopes, cascoded discharge mirror, thick-oxide steering, park switch |
-| rutsine_cmp | spice/cmp.spice | PMOS pair of the gain cell's device, threshold loads, starved detectors, NOR latch |
+| rutsine_cmp | spice/cmp.spice | PMOS pair of the gain cell's device, one threshold ratio (diode D and copy K) exchanged between the sides at each turn, detector, second stages with delayed enables, NOR latch |
 | rutsine_gain | spice/gain.spice | PMOS pair of 200 um2 a device with a matched 2 Iu tail, drains into D5 and D6 |
 | rutsine_shaper | spice/shaper.spice | back-gate translinear loop M1 to M6 with duplicates M5d and M6d, well followers, 800 um2 D5 and D6 sinks on a local line, VS rail |
 | rutsine_core | spice/core.spice, layout/core.tcl | gain cell and shaper, drawn in Magic from the kit's generators |
-| rutsine_out | spice/out.spice | output stage with a gain of 7 into the electrode load |
+| rutsine_out | spice/out.spice | class-A output stage with a gain of 7 into the electrode load, 2 Iu taken off by a matched line, clamped until bias-ready and a settling timer |
 | rutsine | spice/rutsine.spice | top level |
 
 ## Benches

@@ -2,36 +2,37 @@
 
 rutsine is a 10 kHz sine-current source of 40 nA peak for a wearable bioimpedance front end on IHP SG13G2. A relaxation oscillator ramps a 2 pF cap_cmim between two thresholds, a weak-inversion PMOS pair (the gain cell) turns the triangle into a differential current x, a back-gate translinear loop of sg13_lv_pmos maps x to z = (x - x^3)/(1 + x^2), and an output stage with a current gain of 7 drives the sine into the electrodes. Every current is a ratio of the chip's 10 nA reference. The design is budgeted at about 0.55 uW from 1.2 V and holds its figures over the corners and the kit's mismatch without a trim.
 
-This document describes the design as it is built. It replaces the first plan in two places (the output stage and the comparator's thresholds), reviewed before they were built, records what was tried for the bias-ready detector, and adds the mismatch budget. The reviews are in doc/design_review.rst.
+This document describes the design as it is built. It replaces the first plan in three places (the output stage, the comparator's thresholds and the bias-ready detector), each reviewed before it was built, and adds the mismatch budget. The reviews are in doc/design_review.rst.
 
 ## Block diagram
 
 ```
             +--------------------------------------------------------------+
- iref ----->| bias: nb and pb lines with push-pull boosts, pin clamp,       |
- en ------->|       vmid buffer, settled-line bias-ready, park, en gating  |
+ iref ----->| bias: nb and pb lines with follower boosts, settled-reference |
+ en ------->|       bias-ready, vmid, park, en gating                      |
             +----+-----------------+-----------------+---------------------+
-                 |                 |                 |
+                 |                 |                 | rdy
             +----v-----+   up/dn  +v-------------+   |
             | osc      |<---------| cmp          |---+---------------------> phase
-            | 2 pF MIM |--------->| static       |   |
-            +----+-----+   vtri   | threshold    |   |
-                 | vtri, vmid     | sinks, latch |   |
+            | 2 pF MIM |--------->| one ratio    |   |
+            +----+-----+   vtri   | D/K for both |   |
+                 | vtri, vmid     | thresholds   |   |
                  |                +--------------+   |
             +----v-------------------------------+   |
-            | core: gain cell drains into D5, D6 |   |
-            |       shaper, wells A and B        |   |
+            | core (drawn): gain cell drains     |   |
+            |   into D5, D6; shaper, wells A, B  |   |
             +----+-------------------------------+   |
                  | oa = Iu(2 + z), ob = Iu(2 - z)    |
             +----v-------------------------------+   |
             | out: 2 Iu taken off by a matched   |<--+
-            |      line, push and pull x 7       |-----------------------> iout
+            |      line, push and pull x 7,      |-----------------------> iout
+            |      clamped until rdy and a timer |
             +------------------------------------+
 ```
 
 ## Operating principle
 
-The comparator's pair is the gain cell's device at the gain cell's current density, with its wells on vdd. Its tail is I_T, and each side's whole drain current runs into a static sink of r I_T. The upper threshold is reached when the vtri side's current exceeds the sink, that is at x = 2r - 1 in the gain cell's own terms, and the lower one symmetrically on the vmid side. Both the threshold ratio r and the gain cell's x are current ratios of identical weak-inversion pairs, so x_pk tracks over temperature and process. The detector delay adds an overshoot of about 0.05 in x, so r is set from the simulated x_pk, not from the formula. The chain's THD is lowest at x_pk = 0.44 (-43.5 dBc from the ideal transfer functions), and the design holds x_pk within 0.42 to 0.46 at every corner.
+The comparator's pair is the gain cell's device at the gain cell's current density, with its wells on vdd. Its vmid side runs into a diode D and its vtri side into a copy K of D on the detector node N, and switches exchange the two sides at each turn. N falls when the side on N carries less than D's current over k = D/K, that is at x = (k - 1)/(k + 1) in the gain cell's own terms, for either threshold. Both the threshold ratio and the gain cell's x are current ratios of identical weak-inversion pairs, so x_pk tracks over temperature and process. The detector delay adds an overshoot of about 0.05 in x, so r is set from the simulated x_pk, not from the formula. The chain's THD is lowest at x_pk = 0.44 (-43.5 dBc from the ideal transfer functions), and the design holds x_pk within 0.42 to 0.46 at every corner.
 
 The gain cell's drains feed the M5 and M6 drain nodes (D5, D6) against static 2 Iu sinks, so M5 carries Iu(1 + x) and M6 carries Iu(1 - x). The back-gate loop (Mulder et al., Translinear sin(x)-circuit in MOS technology using the back gate, sections II and III) sets I3/I2 = (I5/I6)^2 with I1 = I4, and the duplicates M5d and M6d give oa = I3 + I6' = Iu(2 + z) and ob = I2 + I5' = Iu(2 - z). doc/shaper.md gives the details.
 
@@ -41,29 +42,27 @@ The period is T = 4 C V_h / Ich + 4 t_d, and the peak output current is i_pk = G
 
 ## Output stage
 
-The output stage is class A, and both of its gain mirrors are PMOS, so that push and pull lag alike over the corners. At node A the shaper's oa = Iu(2 + z) meets a static sink of 2 Iu + Iq, and the remainder Iq - Iu z is drawn from a PMOS diode through an NMOS cascode, which holds A near 0.5 V where the shaper's output devices stay saturated. Node B does the same with ob and gives Iq + Iu z. The push is seven cascoded copies of A's diode. The pull is 3.5 copies of B's diode into an NMOS diode whose two cascoded copies pull from iout, so
+The output stage is class A, and both of its gain mirrors are PMOS, so that push and pull lag alike over the corners. At node A the shaper's oa = Iu(2 + z) meets sinks of 2 Iu and Iq = 0.55 Iu, and the remainder Iq - Iu z is drawn from a PMOS diode through a thick-oxide cascode, which holds A at 0.3 V to 0.44 V where the shaper's output devices stay saturated. Node B does the same with ob and gives Iq + Iu z. The push is seven cascoded units of A's diode. The pull is four units of B's two-unit diode into an NMOS diode, whose 2:7 copies pull from iout through a cascode, so
 
-    iout = G (Iq - Iu z) - G (Iq + Iu z) = -2 G Iu z,   G = 7
+    iout = 7 (Iq - Iu z) - 7 (Iq + Iu z) = -14 Iu z
 
-The static 2 Iu comes from the output's own copy of the shaper's sink line (one matched source unit and a stack-of-sixteen diode, with copies of the same structure), so it tracks the DC of oa and ob, which is the D5 and D6 sink current. The subtraction's offset (sink copies, the S23 tail against the gain tail, the duplicates and the Iq sinks) has a sigma of about 0.15 nA, and Iq = 6 nA keeps the idle above three times its 3-sigma offset with the 3 nA signal on top, so neither side cuts off. The output's DC offset from the push and pull mismatch (a few nA) flows into the electrodes' 200 kohm.
+The sinks are copies of the stage's own sink line, one of the shaper's matched source units into a stack of sixteen, so they follow the D5 and D6 sinks that set the DC of oa and ob. Each path is sized by Pelgrom for a gain sigma of 2% or less (17.5 um2 PMOS units, 35 um2 NMOS fingers), and the out bench gives 1.2% to 1.5% over 16 samples. The remainder's offset is about 0.44 nA (sigma), so Iq = 5.4 nA is four times its 3-sigma offset and neither side cuts off in any sample. A 0.5 pF pad on the push diode makes the push lag as much as the pull with its NMOS stage, which cancels H2.
 
-Each path is sized by Pelgrom for a gain sigma of 2% (A_VT of 2.2 mV um for sg13_lv_pmos, n U_T of about 33 mV): PMOS units of at least 12.6 um2. At nA levels such a mirror lags by tau = C n U_T / I, and by the Pelgrom law tau sigma^2 = C'_g A_VT^2 (1 + G)^2 / (G n U_T I), about 1.7 us here. The lag of each path depends on its current, but push and pull carry mirror images of the same current through mirrors of the same kind, so the even part of the lag cancels between them, and the NMOS 1:2 at the output, at 21 nA, adds little lag. A prototype (schematic, ideal cascode biases and static sinks, driven by mirrored currents of Iu(2 +- 0.3 sin)) gave a gain of 6.8 to 7.7, H2 of -47 to -54 dBc and H3 of -44 to -47 dBc at the five corners, with 76 nA of supply. A class-AB split with a PMOS push and an NMOS pull was tried first and gave H2 of -25 to -37 dBc, because the NMOS mirror that 2% needs lags four times more than the PMOS one and the split's even part then fails to cancel.
+The push and pull diodes are clamped (ga and gb at vdd, the NMOS diode at vss) until en, bias-ready and a settling timer all hold. The timer charges 1 pF from a source unit through a long thick-oxide limiter from enable, so it runs out 55 us to 165 us after enable, after the lines' overshoot. At power-down en clamps them at once. This holds the output's excursion at enable and at power-down within the final peak. doc/notes/out-class-a.md gives the stage's figures and failures, and a release by steering that was built and not kept.
 
 ## Comparator thresholds
 
-The first cut compares each side's current with k times the other side's through moving diode loads of 4.5 um2, one set of loads for each threshold. Under 16 mismatch samples at tt the threshold centre spreads by 0.0176 in x (sigma) and x_pk by 0.0174 (cmp bench, schematic), the largest term of the shaper's x offset and of the frequency spread. Static threshold sinks on the tail's own line were tried in scratch and missed their delay and settling by a wide margin within the current budget (doc/notes/cmp-static-threshold.md).
+The first cut compared each side's current with k times the other side's through moving diode loads of 4.5 um2, one set of loads for each threshold. Under 16 mismatch samples at tt its threshold centre spread by 0.0176 in x (sigma) and x_pk by 0.0174 (cmp bench, schematic), the largest term of the shaper's x offset and of the frequency spread. Static threshold sinks on the tail's own line were tried and missed their delay and settling within the current budget (doc/notes/cmp-static-threshold.md).
 
-The comparator therefore shares one ratio between both thresholds. One diode load D and one ratioed copy K of k units serve both: while the triangle rises, D takes the vmid side's detector half and K's copy is compared with the vtri side's half on the single detector node N; while it falls, switches at the pair's drains exchange the two sides. Both thresholds then rest on the same D and K, so their mismatch moves both turning points outward or inward together and never moves their centre, which is left to the pair's own offset (about 0.002 in x with 200 um2 devices) and the switches' leakage. The shared loads can be made larger than the first cut's for a smaller x_pk spread, because one diode line now carries the gate capacitance that two carried. N rises once at each threshold and falls again as soon as the exchange takes effect, so the latch becomes a toggle: a master-slave pair of the first cut's NOR latches, clocked by N, keeps the state between pulses. The detectors, the buffers, the park behaviour and the ports stay as they are, and so does the current budget.
+The comparator now shares one ratio between both thresholds. One diode line D of nine 48 um2 units and one copy K of four units serve both: while the triangle rises, D takes the vmid side and K is compared with the vtri side on N; while it falls, switches at the pair's drains exchange the two sides. A mismatch of D or K moves both turning points outward or inward together and never their centre, which is left to the pair's own offset. A clamp from N into D keeps D's current constant, so the slow diode line never follows the triangle. N falls once at each threshold, and the first stage drives two second stages into a NOR latch. Each second stage is enabled a few microseconds into its own half period, so a state that does not match the triangle is corrected at once, and park forces the charging state. The comparator bench gives x_pk of 0.426 to 0.454 and a delay of 3.5 us to 5.5 us at the five corners, and a centre spread of 0.0041 and an x_pk spread of 0.0045 over 16 samples at tt (doc/notes/cmp-shared-ratio.md).
 
 ## Bias and bias-ready
 
-The nb line is set by the reference device at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. While en is low the iref pin floats up to the reference source's compliance, so at enable the pin's capacitance (up to 3 pF) discharges through the reference device. The reference current then settles with the pin's own time constant, C_pin n U_T / iref, about 10 us to 20 us at 3 pF, so the lines are within 2% about 50 us to 80 us after enable.
+The nb line is set by the reference device at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. bias-ready is asserted once the reference has settled. The reference node d sits in a narrow band only while the reference carries iref, above it while the pin's charge still flows and below it while nb is too high. Outside the band a hold capacitor is reset, and inside it the capacitor charges from a source unit until a starved thick-oxide stage trips (doc/notes/bias-ready-settled.md). bias-ready comes 46 us to 159 us after enable, over 100 us at ss_cold and ss_hot, and after a supply ramp the bench source alone takes about 150 us to charge the pin's 3 pF at ss_cold. A pin pre-charge and a hold with two thresholds met both rows in the bias and startup benches but took the running operating point from the benches that need one, and were taken out again (doc/notes/bias-startup-slow.md).
 
-bias-ready is meant to be asserted once the reference has settled, and the timing capacitor stays parked at vmid until then. Four detectors were built and taken out again (doc/notes/bias-ready-settled.md): every current on the chip derives from the same reference, so a comparison of two of them cannot tell an overshoot from a settled line, and a slope detector on the reference node responds ten times slower than the error it should see. The first cut's detector (a capacitor charged by a source unit against half a sink unit) is kept. With 3 pF on the pin it releases the park 1 us to 3 us after enable while vmid is still far from its final level, and the parked vtri then catches up at the ramp rate, which costs the wake-up row at the fast corners. A timing capacitor whose bottom plate is vmid, with a vmid buffer that sinks and sources the charging current, would make the triangle follow vmid at any release time. It is not built, and it would change the oscillator's architecture.
+The reference loop from node d through the nb follower and the reference device back to d has about 39 degrees of margin with 3 pF on the pin and about 13 degrees with none at tt (bias_loop bench, the bias block alone with the other blocks' gate loads as capacitors). Every compensation tried that reaches 45 degrees with a bare pin also lowered the crossover from about 200 kHz to 40 kHz or less and raised nb's impedance at 10 kHz to 40 kHz, which cost THD before, so none is fitted (doc/notes/bias-loop-margin.md).
 
-The reference loop from node d through the nb follower and the reference device back to d has 42 degrees of margin at tt with 3 pF on the pin and 4 degrees with none (bias_loop bench). A fixed capacitor on d that gives 64 degrees with no pin capacitance slowed the loop's correction of nb and cost 7 dB of THD at tt, so it is not fitted either.
-
-vmid, two source-unit V_SG below vdd, carries 6 mV to 7 mV of ripple from the pair gates. A buffer that holds it under 1 mV needs the output impedance of a flipped voltage follower at 10 kHz to 50 kHz, with compensation for the parked load, and is not built.
+vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pair gates. A follower with a local loop cut it to about 1 mV but was barely stable with the parked load and stopped the solver in several runs, so it was taken out (doc/notes/vmid-buffer.md).
 
 ## Ports
 
@@ -96,28 +95,26 @@ The power limit of 0.6 uW is 500 nA at 1.2 V, so about 34 nA remain for the cont
 
 ## Mismatch budget
 
-Each term is a sigma at tt. The budget splits each figure over the blocks, and each block's term is checked by a row of the project's own with 16 fixed-seed samples on its short bench.
+Each term is a sigma at tt. The budget splits each figure over the blocks, and each block's term is checked by a row of the project's own with 16 fixed-seed samples on its short bench. The last column is measured: a block bench at tt with 16 fixed-seed samples and mismatch left on only in the devices named, every other MOS with mm_ok=0, the core from its schematic (split runs of the shaper bench with `--schematic`, from a throw-away copy of the tree), or the project's own row where the term has one.
 
-| Figure | Term | Sigma |
-|---|---|---|
-| x offset (threshold centre against the shaper's zero) | comparator centre | 0.005 |
-| | gain pair (200 um2 a device) | 0.0033 |
-| | D5 against D6 sink (800 um2 each) | 0.0057 |
-| | total | 0.0082 |
-| Peak current | pb unit against iref | 1% |
-| | core scale (tails and sinks) | 1% |
-| | output gain | 1.5% |
-| | total | 2.1% |
-| Frequency | x_pk (0.006, or 1.6% of V_h) | 1.6% |
-| | charge source and discharge mirror | 1% |
-| | pb unit against iref | 1% |
-| | total | 2.1% |
+| Figure | Term | Budget | Measured | Run |
+|---|---|---|---|---|
+| x offset, as shaper zero (mV) | comparator centre | 0.005 in x | 0.0041 in x | cmp bench, cmp_centre |
+| | gain pair and tail | 0.0033 in x (0.22 mV) | 0.22 mV | shaper bench, spice/gain.spice only |
+| | D5 and D6 sinks | 0.0057 in x (0.38 mV) | 0.33 mV | shaper bench, the sink stacks only |
+| | whole shaper | | 0.41 mV | shaper bench, spice/shaper.spice only |
+| | bias and output stage | | under 0.01 mV | shaper bench, spice/bias.spice, spice/out.spice only |
+| | core, sum of squares | 0.5 mV | 0.47 mV | |
+| Peak current | output gain | 1.5% | 1.2% to 1.5% | out bench, out_gain_spread |
+| Frequency | x_pk | 0.006 | 0.0045 | cmp bench, cmp_xpk_spread |
 
-The x offset gives H2 of about 1.5 times the offset (an FFT of the ideal chain), so 2 sigma gives -32.6 dBc and 3 sigma -29.1 dBc before the other terms. The 16-sample row holds with about 2 dB at 2.5 sigma. The frequency row of the project's own holds sigma over mean to 2.3%, which keeps the corners (-18% to +18% about tt) and 3 sigma inside 25%.
+The extracted core carries its own mismatch draw, which the split cannot turn off, and the shaper_zero row on the extracted core gives 0.64 mV over its 16 samples, above the schematic's 0.47 mV. The two were not separated; signoff/pending keeps the row open.
+
+The x offset gives H2 of about 1.5 times the offset (an FFT of the ideal chain), so 2 sigma of 0.0082 gives -32.6 dBc and 3 sigma -29.1 dBc before the other terms. The frequency row of the project's own holds sigma over mean to 2.3%, which keeps the corners (-18% to +18% about tt) and 3 sigma inside 25%.
 
 ## Wake-up, start-up and power-down
 
-While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state. Once bias-ready is asserted, the first threshold comes after a quarter period at full amplitude. The budget is 100 us to bias-ready and 200 us to 5% of the final amplitude at the worst corner. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the budget is 5 nA at ff_hot.
+While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state, and the output stays clamped. Once bias-ready is asserted, the park is released and the first threshold comes after a quarter period. The output lets go at the later of bias-ready and its own settling timer. With the pre-charge that was taken out, the whole circuit reached 5% of its final amplitude 186 us to 221 us after enable and started 189 us to 212 us after a supply ramp (sine and startup benches, schematic blocks with the extracted core); the first cut's bias gave 408 us after a supply ramp at ss_cold. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the chip draws 8.2 nA at ff_hot.
 
 ## Headroom
 
@@ -125,7 +122,7 @@ At ss_cold (1.08 V, 0 C) the D5 and D6 sinks keep about 0.2 V of V_DS, which the
 
 ## Stability
 
-Each well loop runs from the M5 (M6) back gate through D5 (D6), the dominant pole of 0.1 pF, and the M7 (M8) follower into the well. Its phase margin is at least 45 degrees at every corner over the swing. Its unity-gain frequency is 38 kHz to 57 kHz in the first cut, short of the 100 kHz that would make the shaper's 10 kHz THD equal its quasi-static THD. Faster loops need follower current, which the power budget limits to about 40 nA more.
+Each well loop runs from the M5 (M6) back gate through D5 (D6), the dominant pole of 0.05 pF plus about 35 fF of drawn wiring, and the M7 (M8) follower into the well. With the extracted core the loop bench gives 52.5 degrees and 51.6 kHz at tt, and the loop_pm row holds 45 degrees at every corner over the swing. The crossover stays short of the 100 kHz that would make the shaper's 10 kHz THD equal its quasi-static THD, because a faster loop needs more follower current than the power row leaves (doc/notes/shaper-loop-bandwidth.md gives the attempts). The loop bench steers its operating point into the running state, because the reference and the shaper each have a second DC solution (doc/notes/bench-operating-point.md).
 
 ## Layout
 

@@ -68,3 +68,5 @@ corners. A timing capacitor whose bottom
 plate is vmid, so that the triangle follows vmid whenever the park is
 released, would remove the catch-up, but it needs a vmid buffer that sinks and
 sources the charging current, and it changes the oscillator's architecture.
+
+Attempt 5's band detector is the one built. A hold with two thresholds and a pin pre-charge brought bias-ready within 100 us at ss_cold, but were taken out again (doc/notes/bias-startup-slow.md).

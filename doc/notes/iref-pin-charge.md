@@ -13,3 +13,5 @@ The benches now load the pin with the switch alone, and the case stays open
 in signoff/pending. The fix belongs in the bias block: a bias-ready detector
 that the overshoot cannot trip, or a clamp that holds the pin near its
 operating voltage while en is low without drawing from the reference.
+
+Every bench now loads the pin with 3 pF from the shared bench fixture. The bias-ready waits for the reference node to sit in its settled band. A pin pre-charge was built and taken out again (doc/notes/bias-startup-slow.md).
