@@ -1,4 +1,4 @@
-* rutsine comparator: static thresholds, x at the triangle peaks, delay, frequency, current and recovery
+* rutsine comparator: static threshold, x at the triangle peaks, delay, frequency and current
 
 .include lib/fixture.sp
 .include ../spice/gain.spice
@@ -8,26 +8,15 @@
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddo vddo 0 {vdd}
+Vsup vsup 0 {vdd}
 
-* bias lines
-* The bench makes nb, pb and vmid from kit units, as rutsine_bias does, and
-* drives the control lines itself. The DC sweeps then do not depend on the
-* bias block's own DC state, whose start-up latches give the whole circuit no
-* DC solution, and the transients start with the lines settled.
-Inb 0 nb 10n
-XMnb nb nb 0 0 sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Ipb pb 0 10n
-XMpb pb pb vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMm1 m1 m1 vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMm2 vmid vmid m1 m1 sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMmn vmid nb 0 0 sg13_lv_nmos w=0.5u l=25u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCm vmid 0 cap_cmim w=18u l=18u
-Von on 0 {vdd}
-Voff off 0 0
-Vrdy rdy 0 {vdd}
-
-* park, released at 5 us in the transients
-Vpark park 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.1u 0)
+* reference and enable
+* The DC sweep runs enabled, and the transient starts from power-down.
+Vctl ctl 0 dc 1 pwl(0 0 1u 0 1.1u 1)
+Xen ctl vsup en bench_enable
+Vir irefm iref 0
+Xsrc vsup irefm bench_iref
+Xb vdd 0 iref en on off nb pb vmid rdy park rutsine_bias
 
 * loop under test
 Xo vddo 0 vtri vmid up dn park nb pb off rutsine_osc
@@ -42,78 +31,53 @@ Xs vdd 0 nb pb off s5 s6 oa ob rutsine_shaper
 Xout vdd 0 nb pb on rdy oa ob iout rutsine_out
 Xload iout bench_load
 
-* DC forcing of vtri for the static thresholds
-* Ef holds vtri at vmid + dv through Rf during the DC sweeps only. The control
-* section opens Rf before the transients.
+* DC forcing of vtri for the static threshold
+* Ef holds vtri at vmid + dv through Rf during the DC sweep only. The control
+* section opens Rf before the transient.
 Vdv dv 0 0
 Ef vf 0 vol='v(vmid)+v(dv)'
 Rf vf vtri 1k
 
-* state forcing
-* The comparator has no DC state of its own, so kit NMOS on the bench hold it.
-* While hc is high the latch is held charging (qd low), while hd is high it is
-* held discharging (qc low), and while he is high both enables are held low,
-* so that neither second stage can turn the latch over.
-Vhc hc 0 dc 0
-Vhd hd 0 dc 0
-Vhe he 0 dc 0
-XMhc xc.qd hc 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhd xc.qc hd 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhu xc.eu he 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhw xc.ew he 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wrong-state start
-* While hv is 1, Bv holds vtri at vmid + dh through 1 kohm.
-Vhv hv 0 dc 0
-Vdh dh 0 dc 0
-Bv vtri 0 i='v(hv)*(v(vtri)-v(vmid)-v(dh))/1k'
-
 .control
-let vsupply = @vdd[dc]
-set vs = "$&vsupply"
-
-* sweep vtri up from vmid through the upper threshold in the charging state
-* Both sweeps start at vmid, because from the far end the DC solution of the
-* bench can start on a branch where vtri does not follow.
-echo "cmp: DC sweep of vtri up from vmid, held charging"
-alter Vhc dc = $vs
-alter Vhe dc = $vs
-dc Vdv 0 0.06 0.00025
-let vhalf = v(vdd)/2
+* sweep vtri about vmid and read x where each first detector stage switches
+* Take the upper stage's last fall and the lower stage's first rise, because
+* the latch turns over at the other threshold and can glitch the stage there.
+echo "cmp: DC sweep of vtri about vmid"
+dc Vdv -0.06 0.06 0.00025
 let xs = (i(vd6)-i(vd5))/(i(vd6)+i(vd5))
-meas dc xshi find xs when v(xc.u1)=vhalf rise=1
-meas dc ntrip find v(xc.n) when v(xc.u1)=vhalf rise=1
+
+* repair the single points where the DC solution jumps as the latch turns over
+let k = 1
+let last = length(xs)-1
+while k < last
+  let mean = (xs[k-1]+xs[k+1])/2
+  if abs(xs[k]-mean) > 0.02 & abs(xs[k+1]-xs[k-1]) < 0.02
+    let xs[k] = mean
+  end
+  let k = k+1
+end
+
+let vhalf = v(vdd)/2
+meas dc vxhi when v(xc.u1)=vhalf fall=last
+meas dc vxlo when v(xc.w1)=vhalf rise=1
+meas dc xshi find xs at=vxhi
+meas dc xslo find xs at=vxlo
 let x_static_hi = xshi
-let n_trip_mv = ntrip*1e3
-
-* and down from vmid through the lower threshold in the discharging state
-echo "cmp: DC sweep of vtri down from vmid, held discharging"
-alter Vhc dc = 0
-alter Vhd dc = $vs
-dc Vdv 0 -0.06 -0.00025
-let vhalf = v(vdd)/2
-let xs = (i(vd6)-i(vd5))/(i(vd6)+i(vd5))
-meas dc xslo find xs when v(xc.u1)=vhalf rise=1
 let x_static_lo = -xslo
-let x_static_hi = dc1.x_static_hi
 let x_static = (x_static_hi+x_static_lo)/2
-let n_trip_mv = dc1.n_trip_mv
-print x_static x_static_hi x_static_lo n_trip_mv
+print x_static x_static_hi x_static_lo
 
-* release the park and run the loop
-echo "cmp: transient from the park"
+* release vtri and run the loop from power-down
+echo "cmp: transient from power-down"
 alter Rf = 1e15
-alter Vhd dc = 0
-alter Vhe dc = 0
 alter Vdv dc = 0
-alter Vpark dc = $vs
-save v(vtri) v(vmid) v(up) v(dn) v(park) v(xc.n) i(vd5) i(vd6) i(vddc) i(vddo)
-tran 0.1u 500u
+save v(vtri) v(vmid) v(up) v(dn) i(vd5) i(vd6) i(vddc) i(vddo)
+tran 0.1u 600u
 let x = (i(vd6)-i(vd5))/(i(vd6)+i(vd5))
 
 * find one whole period after the start
-meas tran tu1 when v(up)=0.6 rise=1 td=200u
-meas tran tu2 when v(up)=0.6 rise=2 td=200u
+meas tran tu1 when v(up)=0.6 rise=1 td=300u
+meas tran tu2 when v(up)=0.6 rise=2 td=300u
 meas tran tdn when v(dn)=0.6 rise=1 td=$&tu1
 
 * take x just before each turn, clear of the switching spikes
@@ -122,17 +86,16 @@ let tbl = tu2-50n
 meas tran xhi find x at=$&tbh
 meas tran xlo find x at=$&tbl
 
-* time the delay from the static thresholds of the DC sweeps
+* time the delay from the static thresholds of the DC sweep
 * Start 1 us after each turn, because the switching spikes cross them.
-let xth = dc2.x_static_hi
-let xthn = -dc2.x_static_lo
+let xth = dc1.x_static_hi
+let xthn = -dc1.x_static_lo
 let tsh = tu1+1u
 let tsl = tdn+1u
 meas tran txh when x=$&xth rise=1 td=$&tsh
 meas tran txl when x=$&xthn fall=1 td=$&tsl
 
-* read N's resting level and average the supply currents over the period
-meas tran nhigh max v(xc.n) from=$&tu1 to=$&tu2
+* average the supply currents over the period
 meas tran icmp avg i(vddc) from=$&tu1 to=$&tu2
 meas tran iosc avg i(vddo) from=$&tu1 to=$&tu2
 
@@ -146,27 +109,5 @@ let td_us = (td_hi_us+td_lo_us)/2
 let freq_khz = 1e-3/(tu2-tu1)
 let icmp_na = -icmp*1e9
 let iosc_na = -iosc*1e9
-let n_high_mv = nhigh*1e3
-print x_pk xpk_hi xpk_lo x_centre td_us td_hi_us td_lo_us freq_khz icmp_na iosc_na n_high_mv
-
-* charge beyond the upper threshold and let the comparator find its way
-* After the park, the latch is held charging and vtri 40 mV above vmid until
-* 60 us, and then both are let go.
-echo "cmp: transient from the charging state beyond the upper threshold"
-alter Vdh dc = 0.04
-alter @vhc[pwl] = [ 0 0 5u 0 5.1u $vs 60u $vs 60.1u 0 ]
-alter @vhe[pwl] = [ 0 0 5u 0 5.1u $vs 60u $vs 60.1u 0 ]
-alter @vhv[pwl] = [ 0 0 5u 0 5.1u 1 60u 1 60.1u 0 ]
-tran 0.1u 360u
-let x = (i(vd6)-i(vd5))/(i(vd6)+i(vd5))
-meas tran tdr when v(dn)=0.6 rise=1 td=60u
-meas tran tur1 when v(up)=0.6 rise=1 td=$&tdr
-meas tran tur2 when v(up)=0.6 rise=2 td=$&tdr
-meas tran tdr2 when v(dn)=0.6 rise=1 td=$&tur1
-let tbr = tdr2-50n
-meas tran xrh find x at=$&tbr
-let recover_us = (tdr-60e-6)*1e6
-let recover_khz = 1e-3/(tur2-tur1)
-let recover_xpk = xrh
-print recover_us recover_khz recover_xpk
+print x_pk xpk_hi xpk_lo x_centre td_us td_hi_us td_lo_us freq_khz icmp_na iosc_na
 .endc

@@ -1,5 +1,7 @@
 # Comparator with one ratio for both thresholds
 
+This comparator was built and tuned with the pin pre-charge bias in the tree. With the bias block as committed, the clean-clone CI run gave no zero crossing of iout after 500 us in the sine bench at four of five corners, so the first-cut comparator is back in spice/cmp.spice and this design stays open. The figures below are from the comparator bench, whose bias lines come from the bench.
+
 ## Design
 
 rutsine_cmp (spice/cmp.spice) keeps the first cut's PMOS pair, the gain cell's device twice a side on a 4 Iu tail, and shares one threshold ratio between both turning points. Exchange switches at the pair's drains connect the vmid side to the diode D and the vtri side to the detector node N while the triangle rises, and the other way round while it falls. D is nine NMOS units of 0.4 um by 120 um (48 um2 each), and its copy K on N is four units 1.25% wider, so k = 2.22. N falls once the N side's current drops below D's current over k, that is at x = (k - 1)/(k + 1) of the gain cell, for either threshold. A mismatch of D or K therefore moves both turning points outward or inward together and leaves their centre alone. A clamp from N into D holds N a fixed step above the first stage's trip while the N side carries more than K takes, so D never has to follow the triangle.
