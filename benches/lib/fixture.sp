@@ -28,9 +28,8 @@ Rpin out vsup 100G
 
 * filter the setting
 * Without it ngspice can stop with a timestep too small on the setting node at
-* a fast comparator edge. 1 pF was not enough at ff_cold, where the pin's
-* pre-charge and the comparator edges still stopped the startup and sine
-* benches there.
+* a fast comparator edge. 1 pF was not enough at ff_cold, where the startup
+* and sine benches still stopped on this node.
 Cset set vsup 100p
 .ends bench_iref
 
