@@ -33,13 +33,14 @@ signoff: $(GDS)
 pending:
 	cat signoff/pending
 
-# run the block benches once at the corner crossings, outside CI
-crossings: $(GDS)
+# run the block benches once at the corner crossings, outside CI; make -j6
+# crossings runs the crossings side by side, one core each
+crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSINGS)))
+
+build/crossings/%.txt: $(GDS)
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 -j 2 \
-			--out build/crossings/$$corner | tee build/crossings/$$corner.txt; \
-	done
+	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $* --samples 0 -j 1 \
+		--out build/crossings/$* | tee $@
 
 # draw rutsine_core and write build/gds/rutsine_core.gds
 layout gds:

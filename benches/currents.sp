@@ -4,11 +4,27 @@
 .include lib/fixture.sp
 
 * one supply for each block, all at vdd
-Vbias vbias 0 {vdd}
-Vosc vosc 0 {vdd}
-Vcmp vcmp 0 {vdd}
-Vcore vcore 0 {vdd}
-Vout vout 0 {vdd}
+* Each supply reaches its block through 1 kohm with 10 pF of decoupling at
+* the block, so that its source's current is a filtered one. Straight from
+* the sources, ngspice stopped with a timestep too small on a supply's branch
+* in the first nanoseconds, and through 10 ohm it had not finished after
+* 16 minutes. The drop is under 0.3 mV, and the averages over 300 us are
+* those of the blocks.
+Vbias vbias_s 0 {vdd}
+Rbias vbias_s vbias 1k
+Cbias vbias 0 10p
+Vosc vosc_s 0 {vdd}
+Rosc vosc_s vosc 1k
+Cosc vosc 0 10p
+Vcmp vcmp_s 0 {vdd}
+Rcmp vcmp_s vcmp 1k
+Ccmp vcmp 0 10p
+Vcore vcore_s 0 {vdd}
+Rcore vcore_s vcore 1k
+Ccore vcore 0 10p
+Vout vout_s 0 {vdd}
+Rout vout_s vout 1k
+Cout vout 0 10p
 Vsup vsup 0 {vdd}
 Xsrc vsup irefm bench_iref
 Viref irefm iref 0

@@ -6,7 +6,13 @@
 
 * supplies
 Vdd vdd 0 {vdd}
-Vddo vddo 0 {vdd}
+* The oscillator's supply reaches it through 10 ohm with 10 pF of
+* decoupling, so that its source's current is a filtered one. Straight from
+* the source, ngspice stopped with a timestep too small on its branch at
+* ss_cold. The average current is unchanged.
+Vddo vddo_s 0 {vdd}
+Rddo vddo_s vddo 10
+Cddo vddo 0 10p
 Vsup vsup 0 {vdd}
 
 * reference and enable

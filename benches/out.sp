@@ -2,12 +2,6 @@
 
 .include lib/fixture.sp
 
-* allow the operating point more iterations
-* With the default 100 the powered-down circuit does not converge at some
-* corners, and the transient start that ngspice falls back on leaves the iref
-* pin discharged, which delays bias-ready by about 150 us at ss_cold.
-.option itl1=400
-
 * supplies, reference and enable, power-down at 1.12 ms
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}

@@ -185,9 +185,12 @@ that the covering row is still on signoff/pending.
      - The comparator's 4.5 um2 moving loads gave THD down to -27.9 dBc and
        a frequency spread of 9.10 kHz to 10.24 kHz.
      - high
-     - One threshold ratio shared by both thresholds (diode D and copy K,
-       exchanged at each turn), after static threshold sinks missed their
-       delay within the current budget.
+     - Open. One threshold ratio shared by both thresholds (diode D and
+       copy K, exchanged at each turn) met the spread rows in the cmp bench
+       after static threshold sinks missed their delay within the current
+       budget, but in the whole circuit its powered-down operating point did
+       not converge at tt and ss_hot and the wake-up reached 300.1 us and
+       340.7 us, so the first cut's loads are still in the circuit.
      - thd_mismatch, cmp_centre and cmp_xpk_spread over 16 samples
    * - F3
      - The 12.5 um2 sinks that force M1 and M4 gave THD down to -29.5 dBc.

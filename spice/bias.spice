@@ -79,4 +79,6 @@ XMr2p rdy park vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.
 XCw1 nb vss cparasitic c=5f
 XCw2 pb vss cparasitic c=5f
 XCw3 vmid vss cparasitic c=5f
+XCw4 on vss cparasitic c=5f
+XCw5 off vss cparasitic c=5f
 .ends rutsine_bias

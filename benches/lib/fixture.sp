@@ -27,10 +27,11 @@ XCpin out 0 cparasitic c={cpin}
 Rpin out vsup 100G
 
 * filter the setting
-* Without it ngspice can stop with a timestep too small on the setting node at
-* a fast comparator edge. 1 pF was not enough at ff_cold, where the startup
-* and sine benches still stopped on this node.
-Cset set vsup 100p
+* With 1 pF, 10 nA brings the setting down from the supply in about 40 us
+* after a ramp or a failed operating point. 100 pF, tried against solver stops on
+* this node at ff_cold, held the source off for milliseconds after the
+* startup bench's supply ramp; the stops had gone with the wire above.
+Cset set vsup 1p
 .ends bench_iref
 
 * enable driver
@@ -53,3 +54,10 @@ Re2 m2 ret 100k
 Ce2 m2 ret 20n
 Vret ret 0 0.6
 .ends bench_load
+
+* operating point
+* The whole circuit's operating point takes more than ngspice's default 100
+* Newton steps at ss_cold; with 500 it converges there, so that every bench
+* starts from the powered-down state and not from ngspice's transient
+* fallback.
+.option itl1=500

@@ -20,9 +20,9 @@ simulates extracted.
                  |                 |                 | rdy
             +----v-----+   up/dn  +v-------------+   |
             | osc      |<---------| cmp          |---+---------------------> phase
-            | 2 pF MIM |--------->| one ratio    |   |
-            +----+-----+   vtri   | D/K for both |   |
-                 | vtri, vmid     | thresholds   |   |
+            | 2 pF MIM |--------->| k-ratioed    |   |
+            +----+-----+   vtri   | loads, one   |   |
+                 | vtri, vmid     | per threshold|   |
                  |                +--------------+   |
             +----v-------------------------------+   |
             | core (drawn): gain cell drains     |   |
@@ -95,7 +95,7 @@ The ready output and its control logic are not built yet.
 |---|---|---|
 | rutsine_bias | spice/bias.spice | iref switch, reference, nb and pb lines with follower boosts, vmid two PMOS V_SG below vdd, bias-ready from the settled reference, park, enable buffer |
 | rutsine_osc | spice/osc.spice | 2 pF cap_cmim, one PMOS source that sets both slopes, cascoded discharge mirror, thick-oxide steering, park switch |
-| rutsine_cmp | spice/cmp.spice | PMOS pair of the gain cell's device, one threshold ratio (diode D and copy K) exchanged between the sides at each turn, detector, second stages with delayed enables, NOR latch |
+| rutsine_cmp | spice/cmp.spice | PMOS pair of the gain cell's device, diode loads and k = 2.2 ratioed loads for each threshold, two detectors, NOR latch |
 | rutsine_gain | spice/gain.spice | PMOS pair of 200 um2 a device with a matched 2 Iu tail, drains into D5 and D6 |
 | rutsine_shaper | spice/shaper.spice | back-gate translinear loop M1 to M6 with duplicates M5d and M6d, well followers, 800 um2 D5 and D6 sinks on a local line, VS rail |
 | rutsine_core | spice/core.spice, layout/core.tcl | gain cell and shaper, drawn in Magic from the kit's generators |

@@ -2,7 +2,7 @@
 
 rutsine is a 10 kHz sine-current source of 40 nA peak for a wearable bioimpedance front end on IHP SG13G2. A relaxation oscillator ramps a 2 pF cap_cmim between two thresholds, a weak-inversion PMOS pair (the gain cell) turns the triangle into a differential current x, a back-gate translinear loop of sg13_lv_pmos maps x to z = (x - x^3)/(1 + x^2), and an output stage with a current gain of 7 drives the sine into the electrodes. Every current is a ratio of the chip's 10 nA reference. The design is budgeted at about 0.55 uW from 1.2 V and holds its figures over the corners and the kit's mismatch without a trim.
 
-This document describes the design as it is built. It replaces the first plan in three places (the output stage, the comparator's thresholds and the bias-ready detector), each reviewed before it was built, and adds the mismatch budget. The reviews are in doc/design_review.rst.
+This document describes the design as it is built. It replaces the first plan in two places (the output stage and the bias-ready detector), each reviewed before it was built, records a comparator with one threshold ratio that was reviewed and built but is not in the circuit, and adds the mismatch budget. The reviews are in doc/design_review.rst.
 
 ## Block diagram
 
@@ -14,9 +14,9 @@ This document describes the design as it is built. It replaces the first plan in
                  |                 |                 | rdy
             +----v-----+   up/dn  +v-------------+   |
             | osc      |<---------| cmp          |---+---------------------> phase
-            | 2 pF MIM |--------->| one ratio    |   |
-            +----+-----+   vtri   | D/K for both |   |
-                 | vtri, vmid     | thresholds   |   |
+            | 2 pF MIM |--------->| k-ratioed    |   |
+            +----+-----+   vtri   | loads, one   |   |
+                 | vtri, vmid     | per threshold|   |
                  |                +--------------+   |
             +----v-------------------------------+   |
             | core (drawn): gain cell drains     |   |
@@ -32,7 +32,7 @@ This document describes the design as it is built. It replaces the first plan in
 
 ## Operating principle
 
-The comparator's pair is the gain cell's device at the gain cell's current density, with its wells on vdd. Its vmid side runs into a diode D and its vtri side into a copy K of D on the detector node N, and switches exchange the two sides at each turn. N falls when the side on N carries less than D's current over k = D/K, that is at x = (k - 1)/(k + 1) in the gain cell's own terms, for either threshold. Both the threshold ratio and the gain cell's x are current ratios of identical weak-inversion pairs, so x_pk tracks over temperature and process. The detector delay adds an overshoot of about 0.05 in x, so r is set from the simulated x_pk, not from the formula. The chain's THD is lowest at x_pk = 0.44 (-43.5 dBc from the ideal transfer functions), and the design holds x_pk within 0.42 to 0.46 at every corner.
+The comparator's pair is the gain cell's device at the gain cell's current density, with its wells on vdd. One device of each side runs into a diode load and the other into its detector, which compares it with k = 2 + 1/5 times the other side's diode current through identical units. The upper detector fires when the vtri side carries k times the vmid side, that is at x = (k - 1)/(k + 1) in the gain cell's own terms, and the lower one symmetrically. Both the threshold ratio and the gain cell's x are current ratios of identical weak-inversion pairs, so x_pk tracks over temperature and process. The detector delay adds an overshoot of about 0.05 in x, so k is set from the simulated x_pk, not from the formula. The chain's THD is lowest at x_pk = 0.44 (-43.5 dBc from the ideal transfer functions), and the design holds x_pk within 0.42 to 0.46 at every corner.
 
 The gain cell's drains feed the M5 and M6 drain nodes (D5, D6) against static 2 Iu sinks, so M5 carries Iu(1 + x) and M6 carries Iu(1 - x). The back-gate loop (Mulder et al., Translinear sin(x)-circuit in MOS technology using the back gate, sections II and III) sets I3/I2 = (I5/I6)^2 with I1 = I4, and the duplicates M5d and M6d give oa = I3 + I6' = Iu(2 + z) and ob = I2 + I5' = Iu(2 - z). doc/shaper.md gives the details.
 
@@ -52,9 +52,9 @@ The push and pull diodes are clamped (ga and gb at vdd, the NMOS diode at vss) u
 
 ## Comparator thresholds
 
-The first cut compared each side's current with k times the other side's through moving diode loads of 4.5 um2, one set of loads for each threshold. Under 16 mismatch samples at tt its threshold centre spread by 0.0176 in x (sigma) and x_pk by 0.0174 (cmp bench, schematic), the largest term of the shaper's x offset and of the frequency spread. Static threshold sinks on the tail's own line were tried and missed their delay and settling within the current budget (doc/notes/cmp-static-threshold.md).
+The comparator built is the first cut: each side's current is compared with k times the other side's through diode loads of 4.5 um2 units, one set of loads for each threshold. Under 16 mismatch samples at tt its threshold centre spreads by 0.0176 in x (sigma) and x_pk by 0.0174 (cmp bench, schematic), against the project's rows of 0.005 and 0.006. It is the largest term of the shaper's x offset and of the frequency spread, and the rows cmp_centre and cmp_xpk_spread stay open on the pending list. Static threshold sinks on the tail's own line were tried and missed their delay and settling within the current budget (doc/notes/cmp-static-threshold.md).
 
-The comparator now shares one ratio between both thresholds. One diode line D of nine 48 um2 units and one copy K of four units serve both: while the triangle rises, D takes the vmid side and K is compared with the vtri side on N; while it falls, switches at the pair's drains exchange the two sides. A mismatch of D or K moves both turning points outward or inward together and never their centre, which is left to the pair's own offset. A clamp from N into D keeps D's current constant, so the slow diode line never follows the triangle. N falls once at each threshold, and the first stage drives two second stages into a NOR latch. Each second stage is enabled a few microseconds into its own half period, so a state that does not match the triangle is corrected at once, and park forces the charging state. The comparator bench gives x_pk of 0.426 to 0.454 and a delay of 3.5 us to 5.5 us at the five corners, and a centre spread of 0.0041 and an x_pk spread of 0.0045 over 16 samples at tt (doc/notes/cmp-shared-ratio.md).
+A comparator that shares one ratio between both thresholds was built and is not in the circuit. One diode line D of nine 48 um2 units and one copy K of four units served both thresholds, exchanged between the pair's sides at each turn, so a mismatch of D or K moved both turning points together and never their centre. In the comparator bench it met every row: x_pk 0.426 to 0.454 and a delay of 3.5 us to 5.5 us at the five corners, and a centre spread of 0.0041 and an x_pk spread of 0.0045 over 16 samples at tt. In the whole circuit the powered-down operating point did not converge with it at tt and ss_hot, and the sine bench gave a wake-up of 300.1 us at tt and 340.7 us at ss_hot against 300 us (schematic blocks with the extracted core, with a bench source whose mirror gate was buffered and filtered). doc/notes/cmp-shared-ratio.md gives the design and its runs.
 
 ## Bias and bias-ready
 
@@ -99,14 +99,14 @@ Each term is a sigma at tt. The budget splits each figure over the blocks, and e
 
 | Figure | Term | Budget | Measured | Run |
 |---|---|---|---|---|
-| x offset, as shaper zero (mV) | comparator centre | 0.005 in x | 0.0041 in x | cmp bench, cmp_centre |
+| x offset, as shaper zero (mV) | comparator centre | 0.005 in x | 0.0176 in x, missed (0.0041 with the shared ratio, not in the circuit) | cmp bench, cmp_centre |
 | | gain pair and tail | 0.0033 in x (0.22 mV) | 0.22 mV | shaper bench, spice/gain.spice only |
 | | D5 and D6 sinks | 0.0057 in x (0.38 mV) | 0.33 mV | shaper bench, the sink stacks only |
 | | whole shaper | | 0.41 mV | shaper bench, spice/shaper.spice only |
 | | bias and output stage | | under 0.01 mV | shaper bench, spice/bias.spice, spice/out.spice only |
 | | core, sum of squares | 0.5 mV | 0.47 mV | |
 | Peak current | output gain | 1.5% | 1.2% to 1.5% | out bench, out_gain_spread |
-| Frequency | x_pk | 0.006 | 0.0045 | cmp bench, cmp_xpk_spread |
+| Frequency | x_pk | 0.006 | 0.0174, missed (0.0045 with the shared ratio, not in the circuit) | cmp bench, cmp_xpk_spread |
 
 The extracted core carries its own mismatch draw, which the split cannot turn off, and the shaper_zero row on the extracted core gives 0.64 mV over its 16 samples, above the schematic's 0.47 mV. The two were not separated; signoff/pending keeps the row open.
 

@@ -37,3 +37,14 @@ Over 16 fixed-seed samples at tt (`--samples 16 --corner tt`) the threshold cent
 **Pair in triode at ss_cold.** With NMOS switches alone on N, the oscillator's rising slope fell to 0.75 of the falling one at ss_cold, vmid rippled by 21 mV and the sine bench gave a THD of -20.9 dBc. At ss_cold vmid sits at 0.31 V, the pair's common source at 0.74 V and N at 0.58 V. The NMOS switch, with 0.5 V of gate drive, dropped 0.15 V, so the vtri side's drain stood 12 mV below its source. That device went into triode, and its 400 um2 of gate loaded vtri. A PMOS half on each N switch brought the slope ratio to 0.886. A clamp of four times the width lowered N to 0.53 V and brought the ratio to 0.979 (osc bench, ss_cold), against 0.98 for osc_slope. A clamp of eight times the width gave 0.420 for x_pk at ff_hot, at the edge of its window, so the factor of four is kept and osc_slope stays open at ss_cold.
 
 **Solver stops.** Several whole-circuit decks stopped with a timestep too small in the first nanoseconds at ss_cold, on the branch of the probe in series with the iref pin or on a supply. A 1 kohm wire between the bench's reference source and the pin, in the bench fixture, let the osc bench run at ss_cold.
+
+**Not in the circuit.** With the bench pre-charge of the iref pin taken out of the bias block, the whole circuit with this comparator gave no tone after 500 us at four of five corners in a clean-clone CI run. Part of that was the bench: its operating point failed, and ngspice's transient fallback started the bench source's 100 pF setting node near vsup, which holds the source off for milliseconds. With the fixture's operating point given 500 Newton steps the first-cut comparator converges at every corner, but with this comparator the powered-down operating point still fails at tt and ss_hot (pull-downs on D and N in power-down did not help, and neither did 5000 steps). The fallback then starts the iref pin near 0 V instead of at the source's compliance, and the sine bench gave (`signoff sim signoff/rutsine.toml sine --samples 0`, schematic blocks with the extracted core, in a copy of the tree whose bench source drove its mirror gate through an ideal buffer and a 1 us filter, so that a failed operating point could not hold the source off):
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| THD (dBc) | -35.2 | -36.9 |
+| amplitude (nA) | 39.1 | 40.0 |
+| frequency (kHz) | 9.35 | 8.10 |
+| wake-up (us) | 300.1 | 340.7 |
+
+The wake-up misses its 300 us at both, against 212.3 us and 242.1 us with the first cut, and at ff_cold the run stopped with a timestep too small with the committed fixture and did not finish within the run's 10-minute limit with the buffered one. The first-cut comparator is therefore kept, and the rows cmp_centre and cmp_xpk_spread stay open. The next step for this design is a powered-down state in which every node of its toggle and detector is defined, so that the operating point converges, and then the 16-sample sine run.
