@@ -6,7 +6,9 @@
 * supply ramp from 0 V in 10 us, in both cases
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vsup vsup 0 pwl(0 0 10u {vdd})
-Xsrc vsup irefm bench_iref
+* The bench source's setting filter is 1 pF here, so that the source comes
+* up with the supply ramp instead of milliseconds after it.
+Xsrc vsup irefm bench_iref cset=1p
 Viref irefm iref 0
 
 * en tied to the supply in the ramp case, else driven from a 0/1 control

@@ -224,12 +224,14 @@ that the covering row is still on signoff/pending.
        0.974 at ff_hot.
      - medium
      - Sinks as stacks of sixteen from a line fed by the tails' own units;
-       z_err 0.013 to 0.017 at tt (shaper bench, schematic).
+       z_err 0.017 at tt but still 0.040 at ff_hot (shaper bench, extracted
+       core), open; osc_slope met at every corner and crossing.
      - shaper_z_err, osc_slope
    * - F8
      - The frequency moved by 5.1% sigma under mismatch.
      - medium
-     - As F2, with the charge source and discharge mirror sized for 1%.
+     - As F2, with the charge source and discharge mirror sized for 1%;
+       open with F2 (4.8% sigma over mean with the first-cut comparator).
      - freq_spread over 16 samples
    * - F9
      - 8.0 nA of power-down current at ff_hot and 0.527 uW at tt leave little

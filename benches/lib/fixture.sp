@@ -8,7 +8,7 @@
 * A 10 nA setting mirrored onto the iref pin by a PMOS of the kit, so that the
 * pin sees a real compliance, with 3 pF of pad and wire on the pin unless a
 * bench asks for another value.
-.subckt bench_iref vsup out cpin=3p
+.subckt bench_iref vsup out cpin=3p cset=100p
 Iset set 0 10n
 XMd set set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo src set vsup vsup sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,11 +27,15 @@ XCpin out 0 cparasitic c={cpin}
 Rpin out vsup 100G
 
 * filter the setting
-* With 1 pF, 10 nA brings the setting down from the supply in about 40 us
-* after a ramp or a failed operating point. 100 pF, tried against solver stops on
-* this node at ff_cold, held the source off for milliseconds after the
-* startup bench's supply ramp; the stops had gone with the wire above.
-Cset set vsup 1p
+* 100 pF by default. Without it ngspice stopped with a timestep too small on
+* the setting node at ff_cold, and with 1 pF the cmp bench at ss_cold still
+* stops in its first nanoseconds. From ngspice's transient fallback or after
+* a supply ramp, 10 nA needs milliseconds to bring 100 pF down to the
+* diode's level, so the operating point is given more steps below, and the
+* startup bench, whose supply ramps from 0 V, asks for 1 pF: 10 nA then
+* brings the setting down from the supply in about 40 us, as a reference
+* that comes up with its supply would.
+Cset set vsup {cset}
 .ends bench_iref
 
 * enable driver
@@ -58,6 +62,6 @@ Vret ret 0 0.6
 * operating point
 * The whole circuit's operating point takes more than ngspice's default 100
 * Newton steps at ss_cold; with 500 it converges there, so that every bench
-* starts from the powered-down state and not from ngspice's transient
-* fallback.
+* starts from its operating point and not from ngspice's transient fallback,
+* which had left the bench source off and the sine bench without a tone.
 .option itl1=500

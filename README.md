@@ -72,7 +72,7 @@ To run one deck alone at one corner, build the GDS once and then, for example,
 the signoff command for the fixed-seed mismatch samples, or `--schematic` to
 simulate the core from its schematic. `signoff run signoff/core.toml` checks
 the drawn core alone (DRC, LVS, extraction and its 10 kHz THD), and
-`make crossings` runs the block benches once at the corner crossings outside
+`make -j6 crossings` runs the block benches once at the corner crossings outside
 CI. After a sign-off run, `tclsh scripts/results.tcl README.md build "RUN"`
 copies its tables into the results above, where RUN names the run.
 

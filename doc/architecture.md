@@ -58,7 +58,7 @@ A comparator that shares one ratio between both thresholds was built and is not 
 
 ## Bias and bias-ready
 
-The nb line is set by the reference device at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. bias-ready is asserted once the reference has settled. The reference node d sits in a narrow band only while the reference carries iref, above it while the pin's charge still flows and below it while nb is too high. Outside the band a hold capacitor is reset, and inside it the capacitor charges from a source unit until a starved thick-oxide stage trips (doc/notes/bias-ready-settled.md). bias-ready comes 46 us to 159 us after enable, over 100 us at ss_cold and ss_hot, and after a supply ramp the bench source alone takes about 150 us to charge the pin's 3 pF at ss_cold. A pin pre-charge and a hold with two thresholds met both rows in the bias and startup benches but took the running operating point from the benches that need one, and were taken out again (doc/notes/bias-startup-slow.md).
+The nb line is set by the reference device at the iref pin and the pb line by an nb unit into a PMOS diode, each charged at enable by a follower boost. bias-ready is asserted once the reference has settled. The reference node d sits in a narrow band only while the reference carries iref, above it while the pin's charge still flows and below it while nb is too high. Outside the band a hold capacitor is reset, and inside it the capacitor charges from a source unit until a starved thick-oxide stage trips (doc/notes/bias-ready-settled.md). bias-ready comes 46 us to 159 us after enable, over 100 us at ss_cold, and after a supply ramp the bench source alone takes about 150 us to charge the pin's 3 pF at ss_cold. A pin pre-charge and a hold with two thresholds met both rows in the bias and startup benches but took the running operating point from the benches that need one, and were taken out again (doc/notes/bias-startup-slow.md).
 
 The reference loop from node d through the nb follower and the reference device back to d has about 39 degrees of margin with 3 pF on the pin and about 13 degrees with none at tt (bias_loop bench, the bias block alone with the other blocks' gate loads as capacitors). Every compensation tried that reaches 45 degrees with a bare pin also lowered the crossover from about 200 kHz to 40 kHz or less and raised nb's impedance at 10 kHz to 40 kHz, which cost THD before, so none is fitted (doc/notes/bias-loop-margin.md).
 
@@ -114,7 +114,7 @@ The x offset gives H2 of about 1.5 times the offset (an FFT of the ideal chain),
 
 ## Wake-up, start-up and power-down
 
-While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state, and the output stays clamped. Once bias-ready is asserted, the park is released and the first threshold comes after a quarter period. The output lets go at the later of bias-ready and its own settling timer. With the pre-charge that was taken out, the whole circuit reached 5% of its final amplitude 186 us to 221 us after enable and started 189 us to 212 us after a supply ramp (sine and startup benches, schematic blocks with the extracted core); the first cut's bias gave 408 us after a supply ramp at ss_cold. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the chip draws 8.2 nA at ff_hot.
+While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state, and the output stays clamped. Once bias-ready is asserted, the park is released and the first threshold comes after a quarter period. The output lets go at the later of bias-ready and its own settling timer. The whole circuit reaches 5% of its final amplitude 182.9 us to 243.3 us after enable at the five corners (sine bench, schematic blocks with the extracted core, `signoff run signoff/rutsine.toml` in the work tree of this commit). After a supply ramp with en high it starts after 266 us at ff_hot, 312 us at tt, 355 us at ss_hot and 422 us at ss_cold (startup bench, `signoff sim signoff/rutsine.toml startup --samples 0` on the same tree; ff_cold stopped with a timestep too small), because the bench source alone charges the pin's 3 pF from 0 V; the pin pre-charge that was taken out gave 189 us to 212 us. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the chip draws 8.2 nA at ff_hot.
 
 ## Headroom
 

@@ -4,7 +4,7 @@ The sine bench was run once outside CI with another draw of 16 mismatch samples 
 
     signoff sim signoff/rutsine.toml sine --corner tt --samples 16 --seed 2 -j 7
 
-It ran on the blocks of the tree as committed with this note (first-cut comparator, class-A output, extracted core, schematic for the other blocks). The figures are sine_figures' for each sample.
+It ran on the blocks of the tree as committed with this note (first-cut comparator, class-A output, extracted core, schematic for the other blocks), with the bench source's setting filter at 1 pF; the fixture has since gone back to 100 pF in every bench but the startup bench. The figures are sine_figures' for each sample.
 
 | Sample | THD (dBc) | H2 (dBc) | H3 (dBc) | Peak (nA) | Frequency (kHz) | Wake-up (us) |
 |---|---|---|---|---|---|---|
