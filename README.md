@@ -44,6 +44,70 @@ far with its cause and fix.
 ## Results
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
+
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 6f39a5a, 2026-12-24.
+
+### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| THD of the output current, extracted core, every corner | at most -28 | -32.721 | dBc | ss_cold | -36.332 | -32.721 | met on the schematic |
+| THD of the output current over 16 fixed-seed mismatch samples | at most -28 | -23.407 | dBc | tt sample 8 | -37.738 | -23.407 | missed on the schematic |
+| THD stretch goal, every corner | at most -34 | -32.721 | dBc | ss_cold | -36.332 | -32.721 | missed on the schematic (stretch) |
+| Output frequency, untrimmed, every corner | at least 7.5, at most 12.5 | 8.0776 | kHz | ss_hot | 8.0776 | 10.752 | met on the schematic |
+| Peak output current into the electrode load, untrimmed, every corner | at least 30, at most 50 | 34.434 | nA | ff_hot | 34.434 | 40.169 | met on the schematic |
+| Peak output current over 16 fixed-seed mismatch samples | at least 30, at most 50 | 34.459 | nA | tt sample 5 | 34.459 | 43.764 | met on the schematic |
+| Enable to within 5% of the final amplitude, every corner | at most 300 | 243.3 | us | ss_cold | 182.9 | 243.3 | met on the schematic |
+| Supply power while running, with the 10 nA reference counted at vdd | at most 0.6 | 0.52272 | uW | tt | 0.52272 | 0.52272 | met on the schematic |
+| Supply current with enable low, every corner | at most 10 | 8.153 | nA | ff_hot | 0.17456 | 8.153 | met on the schematic |
+| Whole output periods between 300 us and 1.1 ms after enable, typical corner | at least 5 | 6 |  | tt | 6 | 6 | met on the schematic |
+| Whole output periods between 300 us and 1.1 ms after enable, every corner | at least 5 | 6 |  | tt | 6 | 8 | met on the schematic |
+| Phase margin of each back-gate well loop over the input swing, every corner | at least 45 | 51.832 | deg | ff_hot | 51.832 | 54.357 | met on the schematic |
+| Supply ramp with enable high to within 5% of the final amplitude, every corner | at most 300 |  | us |  |  |  | not measured |
+| Verilog-A model amplitude against the transistors at the same corner | at most 5 |  | % |  |  |  | not measured |
+| Failed checks in the control logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed control logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed control logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
+| Enable to bias-ready, with the lines loaded | at most 100 | 159.23 | us | ss_cold | 45.733 | 159.23 | missed on the schematic |
+| Output stage current gain into the electrode load | at least 6.4, at most 7.2 | 6.9728 |  | ss_cold | 6.8072 | 6.9728 | met on the schematic |
+| Spread of the output stage's gain over 16 fixed-seed mismatch samples | at most 0.02 | 0.011785 |  | tt, sigma/mean of 16 samples | 0.011785 | 0.011785 | met on the schematic |
+| H2 of the output stage for a 10 kHz drive of 3 nA peak; -40 dBc added in power moves a THD of -34 dBc, the stretch goal, by 1 dB | at most -40 | -47.524 | dBc | ff_hot | -53.147 | -47.524 | met on the schematic |
+| Gain-cell x at the triangle's turning points, delay included | at least 0.42, at most 0.46 | 0.42061 |  | ff_hot | 0.42061 | 0.44374 | met on the schematic |
+| Comparator delay from the static threshold to the up or dn edge | at most 6 | 3.5288 | us | ss_cold | 2.1296 | 3.5288 | met on the schematic |
+| Static threshold in the gain cell's x from a DC sweep of vtri about vmid; the x_pk window of 0.42 to 0.46 less the delay overshoot of 0.032 to 0.055 measured at the five corners | at least 0.365, at most 0.428 | 0.38467 |  | tt | 0.38467 | 0.38889 | met on the schematic |
+| Spread of the turning points' midpoint in x over 16 fixed-seed samples | at most 0.005 | 0.017678 |  | tt, sigma of 16 samples | 0.017678 | 0.017678 | missed on the schematic |
+| Spread of x_pk over 16 fixed-seed samples, for the frequency budget | at most 0.006 | 0.01746 |  | tt, sigma of 16 samples | 0.01746 | 0.01746 | missed on the schematic |
+| Charge slope against discharge slope | at least 0.98, at most 1.02 | 1.0199 |  | ff_cold | 0.99024 | 1.0199 | met on the schematic |
+| Change of the rising slope across the swing | at least -3, at most 3 | -1.9065 | % | ff_cold | -1.9065 | -0.44003 | met on the schematic |
+| Change of the falling slope across the swing | at least -3, at most 3 | 0.73791 | % | tt | -0.28623 | 0.73791 | met on the schematic |
+| Gain-cell x at the 10 kHz peak against its DC value, shaper as load | at least -1, at most 1 | 0.30197 | % | ff_cold | 0.16864 | 0.30197 | met on the schematic |
+| Largest DC error of z against (x - x^3)/(1 + x^2) for \|x\| up to 0.5 | at most 0.03 | 0.039783 |  | ff_hot | 0.0063124 | 0.039783 | missed on the schematic |
+| THD of the core's differential output for a 10 kHz triangle of x_pk 0.44 | at most -30 | -33.634 | dBc | ff_hot | -36.877 | -33.634 | met on the schematic |
+| Highest well voltage above VS over the swing | at most 150 | 102.01 | mV | ff_cold | 80.543 | 102.01 | met on the schematic |
+| Lowest well voltage against VS (source-well forward bias) over the swing | at least -100 | -78.42 | mV | ss_hot | -78.42 | -43.411 | met on the schematic |
+| Least V_DS of the D5 and D6 sinks over the swing | at least 150 | 200.9 | mV | ss_cold | 200.9 | 740.8 | met on the schematic |
+| Least V_SD of the gain-cell pair over the swing | at least 120 | 163.01 | mV | ff_hot | 163.01 | 363.4 | met on the schematic |
+| Lowest unity-gain frequency of the well loops over the swing | at least 100 | 45.059 | kHz | ss_hot | 45.059 | 55.427 | missed on the schematic |
+| Supply current of rutsine_bias while running | at most 48 | 50.84 | nA | tt | 50.84 | 50.84 | missed on the schematic (stretch) |
+| Supply current of rutsine_osc while running | at most 10 | 9.5238 | nA | tt | 9.5238 | 9.5238 | met on the schematic (stretch) |
+| Supply current of rutsine_cmp while running | at most 60 | 47.134 | nA | tt | 47.134 | 47.134 | met on the schematic (stretch) |
+| Supply current of rutsine_core, gain cell and shaper while running | at most 250 | 245.83 | nA | tt | 245.83 | 245.83 | met on the schematic (stretch) |
+| Supply current of rutsine_out while running | at most 80 | 73.754 | nA | tt | 73.754 | 73.754 | met on the schematic (stretch) |
+| Frequency spread over 16 mismatch samples at tt, which keeps the corners and 3 sigma inside 25% | at most 0.023 | 0.048345 |  | tt, sigma/mean of 16 samples | 0.048345 | 0.048345 | missed on the schematic |
+| Largest output excursion in the 100 us after enable, over the final peak | at most 2 | 0.56064 |  | ff_cold | 0.18133 | 0.56064 | met on the schematic |
+| Largest output excursion after power-down, over the final peak | at most 2 | 1.4317 |  | ss_hot | 0.60454 | 1.4317 | met on the schematic |
+| Input offset of the core's zero over 16 mismatch samples at tt (gain pair, sinks and forcing sinks) | at most 0.5 | 0.64163 | mV | tt, sigma of 16 samples | 0.64163 | 0.64163 | missed on the schematic |
+| Ripple of vmid over a period, which moves the gain cell's input slope | at most 1 | 6.36 | mV | tt | 6.0439 | 6.36 | missed on the schematic |
+| Phase margin of the reference loop with 3 pF and with no capacitance on the iref pin | at least 45 | 13.268 | deg | ff_cold | 13.268 | 28.752 | missed on the schematic |
+
+### Drawn core alone (signoff/core.toml, SIGNOFF PASS)
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| THD of the drawn core's differential output for a 10 kHz triangle of x_pk 0.44 | at most -30 | -33.634 | dBc | ff_hot | -35.786 | -33.634 | met |
+
 <!-- results end -->
 
 signoff/pending lists every row that is not met and every part that is not

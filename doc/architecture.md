@@ -110,6 +110,8 @@ Each term is a sigma at tt. The budget splits each figure over the blocks, and e
 
 The extracted core carries its own mismatch draw, which the split cannot turn off, and the shaper_zero row on the extracted core gives 0.64 mV over its 16 samples, above the schematic's 0.47 mV. The two were not separated; signoff/pending keeps the row open.
 
+The whole circuit's 16 samples at tt and another draw of 16 (seed 2, run once outside CI) are listed in doc/notes/mismatch-rows.md and doc/notes/other-seed.md: two and one samples miss the THD row, each with H2 leading, and the peak current stays within 34.5 nA to 43.8 nA in both. The block benches were also run once at the corner crossings (slow and cold, fast and hot at 1.08 V, sf, fs, and typical with both passive corners); doc/notes/crossings.md gives the figures.
+
 The x offset gives H2 of about 1.5 times the offset (an FFT of the ideal chain), so 2 sigma of 0.0082 gives -32.6 dBc and 3 sigma -29.1 dBc before the other terms. The frequency row of the project's own holds sigma over mean to 2.3%, which keeps the corners (-18% to +18% about tt) and 3 sigma inside 25%.
 
 ## Wake-up, start-up and power-down
