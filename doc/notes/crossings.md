@@ -28,7 +28,14 @@
 
 **cmp bench at ss_cold.** ngspice stopped with a timestep too small 2.4 ns into the transient, on the probe between the gain cell and the shaper, so the comparator gave no figures there. The same deck with the setting filter at 100 pF ran through and gave x_pk 0.444, t_d 3.53 us and a static threshold of 0.389 (`signoff sim signoff/rutsine.toml cmp --corner ss_cold --samples 0`, in a copy of the tree), and the fixture now keeps 100 pF in every bench but the startup bench (doc/notes/ngspice-timestep-at-edges.md).
 
-**shaper_z_err at ff_hot_low.** 0.033 against 0.03, as at ff_hot (0.040). Over the crossings and the corners the error grows with the V_DS of the D5 and D6 sinks (0.006 at 201 mV at ss_cold, 0.017 at 450 mV at tt, 0.033 and 0.040 at 507 mV and 741 mV at the fast and hot corners), and the error is mostly a gain error of z against x (its slope near x = 0 is 0.97 at ss_cold, 0.93 at tt and 0.85 at ff_hot), which fits the sinks gaining over their line's diode as their V_DS rises (doc/notes/shaper-sink-ratio.md). The row stays open.
+**shaper_z_err at ff_hot_low.** 0.033 against 0.03, as at ff_hot (0.040). The error is mostly a gain error of z against x: its slope near x = 0 is 0.97 at ss_cold, 0.93 at tt and 0.85 at ff_hot. Two sweeps of the shaper bench on the fast process (`signoff sim signoff/rutsine.toml shaper --corner ff_hot --samples 0 --at vdd=1.08,1.2,1.32` and `--at temp=0,27,50`) separate supply and temperature:
+
+| ff, at | 1.08 V, 70 C | 1.2 V, 70 C | 1.32 V, 70 C | 1.32 V, 0 C | 1.32 V, 27 C | 1.32 V, 50 C |
+|---|---|---|---|---|---|---|
+| z_err_max | 0.033 | 0.037 | 0.040 | 0.019 | 0.021 | 0.028 |
+| D5/D6 sink V_DS (mV) | 507 | 624 | 741 | 659 | 688 | 716 |
+
+The supply moves the sinks' V_DS by 234 mV and the error by 0.007, while temperature moves the error by 0.021 with 82 mV of V_DS. So the error rises mainly with temperature on the fast process, which points at leakage into the nA-level nodes of the loop rather than at the sinks' output conductance. It was not traced further, and the row stays open.
 
 **bias_ready at ss_cold, loop_ugf and vmid_ripple everywhere.** The same misses as at the five corners; each is open on the pending list with its reason.
 
