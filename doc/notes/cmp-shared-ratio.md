@@ -47,4 +47,4 @@ Over 16 fixed-seed samples at tt (`--samples 16 --corner tt`) the threshold cent
 | frequency (kHz) | 9.35 | 8.10 |
 | wake-up (us) | 300.1 | 340.7 |
 
-The wake-up misses its 300 us at both, against 212.3 us and 242.1 us with the first cut, and at ff_cold the run stopped with a timestep too small with the committed fixture and did not finish within the run's 10-minute limit with the buffered one. The first-cut comparator is therefore kept, and the rows cmp_centre and cmp_xpk_spread stay open. The operating point was then looked at alone, as ngspice's `op` of the whole sine deck at tt with 1000 Newton steps. It converges with the first-cut comparator put in place of this one, and with this one it fails in gmin and source stepping every time. Leaving out any one group of this comparator's devices (the PMOS halves of the N switches, the clamp, the trip stacks, the copy K, eight of D's nine units, all exchange switches, the enables and their capacitors, the pair, the second stages, or the first stage) did not make it converge either, so no single part is the cause. The next step for this design is to find the node that keeps the operating point from converging, for example by driving the comparator's outputs from ideal sources and adding its blocks back one at a time, and then the 16-sample sine run.
+The wake-up misses its 300 us at both, against 212.3 us and 242.1 us with the first cut, and at ff_cold the run stopped with a timestep too small with the committed fixture and did not finish within the run's 10-minute limit with the buffered one. The first-cut comparator is therefore kept, and the rows cmp_centre and cmp_xpk_spread stay open. The operating point was then looked at alone, as ngspice's `op` of the whole sine deck at tt with 1000 Newton steps. It converges with the first-cut comparator put in place of this one, and with this one it fails in gmin and source stepping every time. Leaving out any one group of this comparator's devices (the PMOS halves of the N switches, the clamp, the trip stacks, the copy K, eight of D's nine units, all exchange switches, the enables and their capacitors, the pair, the second stages, or the first stage) did not make it converge either, so no single part is the cause. Its latch and output buffers alone, with the second stages' power-down pull-downs and nothing else of the comparator, also fail, although they give the same powered-down state as the first cut (up high, dn low, park high), and a `.nodeset` of the pin at the supply did not help. The powered-down operating point of the whole circuit is therefore fragile in itself, and the first cut happens to converge. The next step for this design is to find the node that keeps the operating point from converging, for example by driving the comparator's outputs from ideal sources and adding its blocks back one at a time, and then the 16-sample sine run.
