@@ -62,29 +62,28 @@ The gain-cell pair, with its wells on vdd, gives n = 1.30 from the slope of x(v)
 
 ## Results
 
-All figures are from the schematic, each from the bench named, at the five corners of the configuration. THD is that of oa - ob for a 10 kHz triangle on vtri of x_pk = 0.44, over two whole periods; the quasi-static figure is the same triangle as a DC sweep. z_err_max is the largest |z - (x - x^3)/(1 + x^2)| for |x| up to 0.5, with x read from a replica gain cell on the same drain voltages.
+All figures are copied from the run logs of the clean-clone .ci/run of commit 10f0a5f, each from the bench named, at the five corners of the configuration, with the core extracted from its drawn layout and the other blocks from their schematics. The core's power-down current is no longer a figure of these benches; the whole circuit's is the ioff row. THD is that of oa - ob for a 10 kHz triangle on vtri of x_pk = 0.44, over two whole periods; the quasi-static figure is the same triangle as a DC sweep. z_err_max is the largest |z - (x - x^3)/(1 + x^2)| for |x| up to 0.5, with x read from a replica gain cell on the same drain voltages.
 
 | Figure | Bench | tt | ss_cold | ff_hot | ff_cold | ss_hot |
 |---|---|---|---|---|---|---|
-| n of the pair from x(v) | gain | 1.302 | 1.296 | 1.307 | 1.313 | 1.295 |
-| vtri - vmid for x = 0.44 (mV) | gain | 31.6 | 28.6 | 36.3 | 29.0 | 36.0 |
-| x at 10 kHz against DC (%) | gain | 0.12 | 0.00 | 0.20 | 0.23 | -0.02 |
-| x lag at 10 kHz (us) | gain | 0.46 | 0.48 | 0.44 | 0.43 | 0.49 |
-| shaper supply (nA) | gain | 217 | 192 | 240 | 229 | 208 |
-| z_err_max | shaper | 0.038 | 0.014 | 0.060 | 0.044 | 0.027 |
-| THD, quasi-static (dBc) | shaper | -38.4 | -38.7 | -38.6 | -38.5 | -38.9 |
-| THD at 10 kHz (dBc) | shaper | -34.2 | -33.7 | -33.5 | -35.4 | -32.7 |
-| z peak, 10 kHz against DC | shaper | 0.996 | 0.996 | 0.984 | 0.991 | 0.990 |
-| well - VS, max (mV) | shaper | 74.4 | 79.8 | 71.3 | 66.9 | 85.5 |
-| well - VS, min (mV) | shaper | -69.8 | -58.8 | -80.2 | -68.9 | -71.7 |
-| least D5/D6 sink V_DS (mV) | shaper | 443 | 210 | 715 | 630 | 290 |
-| least gain-pair V_SD (mV) | shaper | 297 | 362 | 205 | 272 | 299 |
-| core supply (nA) | shaper | 238 | 212 | 263 | 251 | 229 |
-| core in power-down (nA) | shaper | 0.01 | 0.00 | 0.54 | 0.01 | 0.10 |
-| phase margin, worst (deg) | loop | 56.7 | 60.2 | 53.2 | 54.3 | 58.7 |
-| unity gain, lowest (kHz) | loop | 47.3 | 41.3 | 50.0 | 56.8 | 38.3 |
+| n of the pair from x(v) | gain | 1.303 | 1.303 | 1.300 | 1.301 | 1.301 |
+| vtri - vmid for x = 0.44 (mV) | gain | 31.6 | 28.8 | 36.1 | 28.7 | 36.1 |
+| x at 10 kHz against DC (%) | gain | 0.25 | 0.19 | 0.29 | 0.30 | 0.17 |
+| x lag at 10 kHz (us) | gain | 0.41 | 0.41 | 0.41 | 0.42 | 0.42 |
+| shaper supply (nA) | gain | 226 | 210 | 238 | 226 | 224 |
+| z_err_max | shaper | 0.017 | 0.006 | 0.040 | 0.019 | 0.013 |
+| THD, quasi-static (dBc) | shaper | -42.1 | -41.7 | -42.2 | -42.6 | -42.2 |
+| THD at 10 kHz (dBc) | shaper | -35.8 | -34.6 | -33.6 | -36.9 | -34.0 |
+| z peak, 10 kHz against DC | shaper | 0.991 | 1.004 | 0.975 | 0.988 | 0.992 |
+| well - VS, max (mV) | shaper | 89.5 | 80.5 | 101.2 | 102.0 | 88.1 |
+| well - VS, min (mV) | shaper | -64.0 | -64.9 | -58.7 | -43.4 | -78.4 |
+| least D5/D6 sink V_DS (mV) | shaper | 450 | 201 | 741 | 659 | 281 |
+| least gain-pair V_SD (mV) | shaper | 279 | 363 | 163 | 228 | 297 |
+| core supply (nA) | shaper | 247 | 230 | 259 | 246 | 246 |
+| phase margin, worst (deg) | loop | 52.5 | 54.4 | 51.8 | 52.7 | 53.4 |
+| unity gain, lowest (kHz) | loop | 51.6 | 49.3 | 46.3 | 55.4 | 45.1 |
 
-The well loops meet the specification's 45 degrees at every corner. Their unity-gain frequency at I5 = 0.56 Iu is 38 kHz to 57 kHz (the lowest of each corner), short of the 100 kHz that the rutsine architecture asks for (see the note on the well loop). The 10 kHz THD is 4 dB to 6 dB worse than the quasi-static one, mostly from the well loops, whose lag depends on the well current.
+The well loops meet the specification's 45 degrees at every corner. Their unity-gain frequency at I5 = 0.56 Iu is 45 kHz to 55 kHz (the lowest of each corner), short of the 100 kHz that the rutsine architecture asks for (see the note on the well loop). The 10 kHz THD is 6 dB to 9 dB worse than the quasi-static one, mostly from the well loops, whose lag depends on the well current.
 
 ## Benches
 
