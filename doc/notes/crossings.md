@@ -1,6 +1,6 @@
 # Block benches at the corner crossings
 
-`make -j6 crossings` ran each block's short bench (bias, osc, cmp, gain, shaper, out, loop) once, with no mismatch samples, at the crossings of benches/crossings.toml: slow and cold at 1.08 V (ss_cold), fast and hot at 1.08 V with best-case passives (ff_hot_low), sf and fs at 1.2 V and 27 C, and typical with best-case and with worst-case passives (tt_bcs, tt_wcs). It ran on the tree of commit d2a3dd7, whose bench source had a 1 pF setting filter; the core is the extracted layout and the other blocks are schematics. The figures are those printed by `signoff sim` into build/crossings/CORNER.txt.
+`make -j6 crossings` ran each block's short bench (bias, osc, cmp, gain, shaper, out, loop) once, with no mismatch samples, at the crossings of benches/crossings.toml: slow and cold at 1.08 V (ss_cold), fast and hot at 1.08 V with best-case passives (ff_hot_low), sf and fs at 1.2 V and 27 C, and typical with best-case and with worst-case passives (tt_bcs, tt_wcs). It ran on the working tree that was then committed unchanged in these files as d2a3dd7 (blocks, benches and fixture as run), whose bench source had a 1 pF setting filter; the core is the extracted layout and the other blocks are schematics. The figures are those printed by `signoff sim` into build/crossings/CORNER.txt.
 
 | Row | ss_cold | ff_hot_low | sf | fs | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|---|
