@@ -27,9 +27,10 @@ proc start_time {name path vdd} {
         set reference [waveform::edge $data en [expr {$vdd / 2}] last]
     }
 
-    # Settle against the amplitude of the last part of the record
+    # Settle against the amplitude of the last part of the record after the
+    # reference, so that an earlier run or the start-up itself stays out of it
     set t [dict get $data t]
-    set start [expr {[lindex $t end] - $final_share * ([lindex $t end] - [lindex $t 0])}]
+    set start [expr {[lindex $t end] - $final_share * ([lindex $t end] - $reference)}]
     set window [waveform::periods $data $start]
     set amplitude [waveform::amplitude $data $window]
     set crossings [waveform::track $data $window $reference]

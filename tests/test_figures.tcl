@@ -78,6 +78,18 @@ proc toggle_tone {t} {
     return [tone 40e-9 {} 700e-6 rise 20e-6 $t]
 }
 
+# A loud first run, off for 100 us, then a quieter run from the last edge
+proc en_late {t} {
+    expr {(($t >= 20e-6 && $t < 1.1e-3) || $t >= 1.2e-3) ? $::vdd : 0.0}
+}
+
+proc late_tone {t} {
+    if {$t >= 20e-6 && $t < 1.1e-3} {
+        return [tone 80e-9 {} 20e-6 flat 0 $t]
+    }
+    return [tone 40e-9 {} 1.2e-3 flat 0 $t]
+}
+
 # Trace writer and script runner
 
 proc write_trace {name args} {
@@ -436,6 +448,14 @@ test startup-5.3 {start_us is the slower case in either order} {
 test startup-5.4 {one line a case after start_us} {
     lmap line [split [string trim [dict get $backward output]] \n] {lindex $line 0}
 } {start_us start_toggle_us start_ramp_us}
+
+test startup-5.6 {the final amplitude comes from after the reference only} {
+    set late [write_trace startup_late.dat -duration 1.8e-3 -step 2e-7 \
+        -en en_late -iout late_tone]
+    set result [run $startup_script [list $late]]
+    # Settled from the first whole half period that the tracker takes
+    list [dict get $result code] [near [dict get $result figures start_late_us] 75 30]
+} {0 1}
 
 test startup-5.5 {a bad case fails the whole run with no figure} {
     set result [run $startup_script [list $ramp [file join $cases garbled.dat]]]
