@@ -215,9 +215,10 @@ that the covering row is still on signoff/pending.
      - H2 of -35.5 dBc at ss_cold without mismatch, vmid ripple of 6 mV to
        7 mV, well loops at 38 kHz to 57 kHz.
      - medium
-     - The sine bench prints H2 and H3; a vmid buffer was built and taken
-       out again (not stable with the parked load); the loops' bandwidth
-       within the power row.
+     - The sine bench prints H2 and H3; three vmid buffers were built and
+       taken out again (the first barely stable with the parked load, the
+       third met the ripple row in the block benches and failed the whole
+       run with the drawn core); the loops' bandwidth within the power row.
      - thd_stretch, loop_ugf, vmid ripple row
    * - F7
      - shaper_z_err 0.060 at ff_hot (sinks 6% over the tails), osc_slope
@@ -225,7 +226,9 @@ that the covering row is still on signoff/pending.
      - medium
      - Sinks as stacks of sixteen from a line fed by the tails' own units;
        z_err 0.017 at tt but still 0.040 at ff_hot (shaper bench, extracted
-       core), open; osc_slope met at every corner and crossing.
+       core), open; a follower that lifts the line's drain met the row at
+       every corner and slowed the whole circuit's start-up, and was taken
+       out; osc_slope met at every corner and crossing.
      - shaper_z_err, osc_slope
    * - F8
      - The frequency moved by 5.1% sigma under mismatch.

@@ -18,8 +18,6 @@ array set size {
     force_w 0.5         force_l 120         force_fingers 3
     sink_w 2            sink_l 6.25         stack 16
     sink_strips 4       line_strips 4
-    lift_w 4            lift_l 0.45
-    lift_load_w 0.5     lift_load_l 50      lift_cap_side 10
     lead_side 12.1      pole_side 5.8
 }
 
@@ -451,7 +449,7 @@ proc sink_block {ybase} {
         }
     }
 
-    # Link the sinks' drains, the line's drain and the line's gates
+    # Link the sinks' drains, join the line's drain to its gates
     set gates {}
     foreach item $placed {
         lassign $item role dy gate
@@ -464,13 +462,9 @@ proc sink_block {ybase} {
         set done($net) 1
         set yl [lindex $lower 1]
         if {$net eq "ns"} {
-            # Take the drain nd and the gates out 1.2 um apart, so that
-            # their links pass each other
-            set y [expr {($yu + $yl) / 2.0}]
-            stack 1 3 $cx [expr {$y - 0.6}]
-            link nd $cx [expr {$y - 0.6}]
-            stack 1 3 $ns_x [expr {$y + 0.6}]
-            link ns $ns_x [expr {$y + 0.6}]
+            hwire m1 $yu $ns_x $cx 0.26
+            stack 1 3 $ns_x [expr {($yu + $yl) / 2.0}]
+            link ns $ns_x [expr {($yu + $yl) / 2.0}]
         } elseif {$net eq "d6"} {
             # D6 drops straight to its track below, short of the D6 line
             set y [track pair_above d6]
@@ -592,50 +586,6 @@ proc cap_row {ytop} {
     return [list $yc $ring]
 }
 
-# Line follower Mf and its load in one substrate ring, with the capacitor
-# from nd to ns left of the ring. The capacitor's plates link to the buses
-# in metal3 at heights inside the ring, where no channel track runs.
-proc lift_row {ybase} {
-    global size frame
-
-    # The follower's source and drain vias stop short of its gate's, which
-    # sits close at 0.45 um of length (M2.b). The load's source goes to the
-    # ring in metal1, so it gets no via, which would be a lone pad (M2.d).
-    set lift [device sg13_hv_nmos w $size(lift_w) l $size(lift_l) topc 0 botc 1 viasrc 80 viadrn 80]
-    set load [device sg13_lv_nmos w $size(lift_load_w) l $size(lift_load_l) topc 0 botc 1 viasrc 0]
-    set cap [device cap_cmim w $size(lift_cap_side) l $size(lift_cap_side)]
-
-    # An empty slot keeps the follower's thick oxide 0.27 um off the ring's
-    # diffusion (TGO.b)
-    set space [dict create bbox {0 0 0 0}]
-    set items [list [list $space slot slot slot 0] [list $lift vdd ns nd 0] [list $load ns ring nb 0]]
-    set up [stacked_row lift $ybase $items "" {vdd ns} {nd nb}]
-
-    # Centre the capacitor on the row, 3 um clear of its ring
-    set half [lindex [dict get $cap bbox] 2]
-    set yc [dict get $frame y0]
-    set xc [expr {[dict get $frame x0] - 3.0 - $half}]
-    box $xc $yc $xc $yc
-    getcell [dict get $cap name] child 0 0
-
-    # Take the top plate out through a TopMetal1 tab to the right
-    set right [expr {$xc + $half}]
-    set x [expr {$right + 1.0}]
-    rect m6 [expr {$right - 1.5}] [expr {$yc - 0.82}] [expr {$right + 1.82}] [expr {$yc + 0.82}]
-    rect via5 [expr {$x - 0.31}] [expr {$yc - 0.31}] [expr {$x + 0.31}] [expr {$yc + 0.31}]
-    rect m5 [expr {$x - 0.31}] [expr {$yc - 0.31}] [expr {$x + 0.31}] [expr {$yc + 0.31}]
-    stack 3 5 $x $yc
-    link nd $x $yc
-
-    # Take the bottom plate out through a metal5 tab to the left
-    set x [expr {$xc - $half - 0.8}]
-    set y [expr {$yc - 2.0}]
-    rect m5 $x [expr {$y - 0.31}] [expr {$xc - $half}] [expr {$y + 0.31}]
-    stack 3 5 $x $y
-    link ns $x $y
-    return $up
-}
-
 # Make the gain cell's and bias rows' devices
 set pair [device sg13_lv_pmos w $size(pair_w) l $size(pair_l) topc 0 botc 1]
 set pair_dummy [device sg13_lv_pmos w $size(pair_w) l $size(dummy_l) topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
@@ -662,7 +612,7 @@ set side {}
 for {set k 0} {$k < $size(s23_units) / 2} {incr k} { lappend side [list $unit s23 vdd pb 0] }
 for {set k 0} {$k < $size(tail_units) / 2} {incr k} { lappend side [list $unit s vdd pb 0] }
 set unit_row [list [list $unit_dummy tie tie tie 0] {*}$side]
-for {set k 0} {$k < $size(line_units)} {incr k} { lappend unit_row [list $unit nd vdd pb 0] }
+for {set k 0} {$k < $size(line_units)} {incr k} { lappend unit_row [list $unit ns vdd pb 0] }
 lappend unit_row {*}[lreverse $side] [list $unit_dummy tie tie tie 0]
 
 set pull_row [list [list $pull_dummy tie tie tie 0]]
@@ -676,10 +626,9 @@ set array [shaper_array 0]
 set up [lindex $array 1]
 set up [stacked_row pair $up $pair_row vdd {d5 - s vdd - d6} {vtri vmid}]
 set up [expr {[sink_block [expr {$up + 1.0}]] + 1.0}]
-set up [lift_row $up]
 set up [stacked_row replica $up [list [list $replica g56 vs g56 0]] vs {g56 vs} {g56}]
 set up [stacked_row rail $up [list [list $rail vs hv vs 0]] hv {vs hv} {vs}]
-set up [stacked_row units $up $unit_row vdd {s23 s nd vdd} {pb}]
+set up [stacked_row units $up $unit_row vdd {s23 s ns vdd} {pb}]
 set up [stacked_row pull $up $pull_row vdd {wa wb hv vdd} {pb off}]
 lassign [cap_row [lindex $array 0]] cap_y down
 set down [force_block $down]
@@ -692,7 +641,7 @@ lassign [box values] xmin ymin xmax ymax
 puts "rutsine_core: devices and rings in $xmin $ymin $xmax $ymax"
 set bus [dict create wa -$well_line wb $well_line d5 -45.0 d6 45.0]
 set k 0
-foreach net {vtri vmid pb off g12 nb g34 ns s vs hv s23 oa g56 ob nd} {
+foreach net {vtri vmid pb off g12 nb g34 ns s vs hv s23 oa g56 ob} {
     dict set bus $net [expr {$xmin - 1.0 - $k * $pitch}]
     incr k
 }

@@ -46,21 +46,8 @@ XCg34 g34 wa cap_cmim w=12.1u l=12.1u
 * range of D5 over the corners. A single long NMOS gains 6% over that range.
 * The 800 um2 of each sink keeps D5 against D6 to 0.4% (sigma), the largest
 * term of the shaper's zero.
-* The line's stack does not take its gate at its own drain nd: a thick-oxide
-* follower Mf lifts nd one V_GS above the gates ns. A plain diode sat at
-* 0.13 V at ff_hot, under 5 U_T, and its 2400 um2 of gates drew 0.29 nA of
-* Ps's current, so each sink ran 3.2% over the gain tail there and z lost
-* 15% of its slope against x. With nd near D5's level the sinks and tails
-* agree within 1%.
-XPs nd pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd=10.88u
-* follower, 0.47 V of shift at ff_hot at Iu/2; it feeds the gates' leakage
-XMf vdd nd ns vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* follower's load, Iu/2: half the nb unit's W/L
-XNf ns nb vss vss sg13_lv_nmos w=0.5u l=50u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ties nd to ns above the follower's bandwidth, so that the line is a plain
-* diode for its fast loop
-XCf nd ns cap_cmim w=10u l=10u
-XNr00 nd ns nr1 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPs ns pb vdd vdd sg13_lv_pmos w=9.2u l=20u ng=2 as=1.56p ad=1.56p ps=10.88u pd=10.88u
+XNr00 ns ns nr1 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr01 nr1 ns nr2 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr02 nr2 ns nr3 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNr03 nr3 ns nr4 vss sg13_lv_nmos w=8u l=6.25u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u

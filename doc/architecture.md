@@ -36,7 +36,7 @@ The comparator's pair is the gain cell's device at the gain cell's current densi
 
 The gain cell's drains feed the M5 and M6 drain nodes (D5, D6) against static 2 Iu sinks, so M5 carries Iu(1 + x) and M6 carries Iu(1 - x). The back-gate loop (Mulder et al., Translinear sin(x)-circuit in MOS technology using the back gate, sections II and III) sets I3/I2 = (I5/I6)^2 with I1 = I4, and the duplicates M5d and M6d give oa = I3 + I6' = Iu(2 + z) and ob = I2 + I5' = Iu(2 - z). doc/shaper.md gives the details.
 
-The loop is exact when the gain tail, the S23 tail and each of the D5 and D6 sinks carry the same current. The two tails are pairs of matched 92 um2 source units on pb. The sinks are mirrored from a local line that a third such pair drives, and each sink and the line's diode is a stack of sixteen NMOS of 800 um2 in all, so the sink follows the diode within 1.8% while D5 moves from 0.2 V to 0.72 V over the corners. The line's drain is held one thick-oxide V_GS above its gates by a follower at Iu/2, because a plain diode sat under 5 U_T at ff_hot and lost its gates' leakage, which put the sinks 3.2% over the tails there (doc/notes/shaper-z-gain.md).
+The loop is exact when the gain tail, the S23 tail and each of the D5 and D6 sinks carry the same current. The two tails are pairs of matched 92 um2 source units on pb. The sinks are mirrored from a local line that a third such pair drives, and each sink and the line's diode is a stack of sixteen NMOS of 800 um2 in all, so the sink follows the diode within 1.8% while D5 moves from 0.2 V to 0.72 V over the corners. At ff_hot the line's diode sits under 5 U_T and loses its gates' leakage, which puts the sinks 3.2% over the tails and costs z 15% of its slope against x. A follower that lifts the line's drain met shaper_z_err at every corner but slowed the whole circuit's start-up, and was taken out (doc/notes/shaper-z-gain.md).
 
 The period is T = 4 C V_h / Ich + 4 t_d, and the peak output current is i_pk = G (oa - ob)_pk = 2 G z_pk Iu.
 
@@ -62,7 +62,7 @@ The nb line is set by the reference device at the iref pin and the pb line by an
 
 The reference loop from node d through the nb follower and the reference device back to d has about 39 degrees of margin with 3 pF on the pin and about 13 degrees with none at tt (bias_loop bench, the bias block alone with the other blocks' gate loads as capacitors). Every compensation tried that reaches 45 degrees with a bare pin also lowered the crossover from about 200 kHz to 40 kHz or less and raised nb's impedance at 10 kHz to 40 kHz, which cost THD before, so none is fitted (doc/notes/bias-loop-margin.md).
 
-vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pair gates. A follower with a local loop cut it to about 1 mV but was barely stable with the parked load and stopped the solver in several runs, so it was taken out (doc/notes/vmid-buffer.md).
+vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pair gates. A follower with a local loop cut it to about 1 mV but was barely stable with the parked load and stopped the solver in several runs. A buffer from a filtered copy of the stack met the 1 mV row at every corner in the block benches, but in the whole run with the drawn core the shaper, comparator, loop and sine benches lost their figures, so it was taken out too (doc/notes/vmid-buffer.md).
 
 ## Ports
 
@@ -86,12 +86,12 @@ Currents at tt. The first column is the first cut's, from a run of the whole cir
 | rutsine_osc | 10 | 10 | charge source and keeper |
 | rutsine_cmp | 47 | 60 | tail 40, threshold reference 7, local line 5, detectors 8 |
 | rutsine_gain | 21 | 21 | tail |
-| rutsine_shaper | 217 | 230 | VS rail 70, S23 tail 20, sink line 20, line follower 5, followers 100, forcing sinks and replica in VS |
+| rutsine_shaper | 217 | 225 | VS rail 70, S23 tail 20, sink line 20, followers 100, forcing sinks and replica in VS |
 | rutsine_out | 87 | 80 | push and pull idle 42, pull diode 21, remainder diodes 12, sink line 5 |
 | reference, counted at vdd | 10 | 10 | |
-| Total | 439 (0.527 uW) | 471 (0.565 uW) | |
+| Total | 439 (0.527 uW) | 466 (0.559 uW) | |
 
-The power limit of 0.6 uW is 500 nA at 1.2 V, so about 29 nA remain for the control logic's gated rail and for faster well loops.
+The power limit of 0.6 uW is 500 nA at 1.2 V, so about 34 nA remain for the control logic's gated rail and for faster well loops.
 
 ## Mismatch budget
 
@@ -112,7 +112,7 @@ Each term is a sigma at tt. The budget splits each figure over the blocks, and e
 | Peak current | output gain | 1.5% | 1.2% to 1.5% | out bench, out_gain_spread |
 | Frequency | x_pk | 0.006 | 0.0174, missed (0.0045 with the shared ratio, not in the circuit) | cmp bench, cmp_xpk_spread |
 
-The split runs in this table were made on the schematic with the sink line's follower, and each is one draw of 16 samples, so each sigma is known to about 18%. The whole core gives 0.77 mV (seed 1), 0.57 mV (seed 2) and 0.87 mV (seed 3), and 0.77 mV with mismatch in the gain cell and shaper only, so the core misses its 0.5 mV. An earlier split that kept the whole shaper in one run gave 0.41 mV and made the budget look met. Halving the core's term needs four times the area in every matched group of the table, which the drawn core does not have yet. doc/notes/shaper-zero-budget.md gives the runs, and signoff/pending keeps shaper_zero open.
+The split runs in this table were made on the schematic with the sink line's follower, which was taken out again and does not touch the matched groups, and each is one draw of 16 samples, so each sigma is known to about 18%. The whole core gives 0.77 mV (seed 1), 0.57 mV (seed 2) and 0.87 mV (seed 3), and 0.77 mV with mismatch in the gain cell and shaper only, so the core misses its 0.5 mV. An earlier split that kept the whole shaper in one run gave 0.41 mV and made the budget look met. Halving the core's term needs four times the area in every matched group of the table, which the drawn core does not have yet. doc/notes/shaper-zero-budget.md gives the runs, and signoff/pending keeps shaper_zero open.
 
 The whole circuit's 16 samples at tt and another draw of 16 (seed 2, run once outside CI) are listed in doc/notes/mismatch-rows.md and doc/notes/other-seed.md: two and one samples miss the THD row, each with H2 leading, and the peak current stays within 34.5 nA to 43.8 nA in both. The block benches were also run once at the corner crossings (slow and cold, fast and hot at 1.08 V, sf, fs, and typical with both passive corners); doc/notes/crossings.md gives the figures.
 

@@ -17,7 +17,7 @@ Every current that reaches the output follows the same wells, so the lag of the 
 
 The sources of M1, M4, M5, M6, M5' and M6' sit on VS, one PMOS V_SG below vdd, made by a wide diode behind an off-driven header. The gate of M5 and M6 comes from a replica at Iu whose well is on its own source, so both wells sit at VS when x = 0.
 
-The D5 and D6 sinks must equal the gain tail plus the S23 tail, which are both source units on pb. They are therefore mirrored from a local line driven by two of the same source units, not taken from nb. Each sink and the line are stacks of sixteen sink-unit devices (800 um2), because a single long NMOS gains about 6% over the range of D5's voltage and the stack about 2%. The line's drain nd is not its gate ns: a thick-oxide NMOS follower at Iu/2 holds nd one V_GS above ns and supplies the gates' leakage, and 0.15 pF from nd to ns makes the line a plain diode above the follower's bandwidth. A plain diode sat at 0.13 V at ff_hot, where it lost about 1% to its own saturation, 1% to the sinks' higher V_DS and 1.3% to the gates' leakage (doc/notes/shaper-z-gain.md).
+The D5 and D6 sinks must equal the gain tail plus the S23 tail, which are both source units on pb. They are therefore mirrored from a local line (ns) driven by one source unit, not taken from nb. Each sink is eight stacks of four sink-unit devices (400 um2), because a single long NMOS gains about 9% between 0.2 V and 0.5 V of V_DS and a stack of four gains about 2.7%.
 
 Each diode gate (M1 with M2, M4 with M3) has about 1.2 pF and must move by -n/eta times its own well. At Iu this node lags by about 4 us, which alone costs -28 dBc at 10 kHz. A 0.22 pF cap_cmim from each diode gate to the opposite well moves the gate at once.
 
@@ -42,12 +42,11 @@ rutsine_core (spice/core.spice) holds the gain cell and the shaper, with ports v
 |---|---|
 | VS rail (M1, M4, replica, M5, M6, M5', M6') | 7 Iu |
 | S23 tail | 2 Iu |
-| local sink line | 2 Iu |
-| line follower | Iu/2 |
+| local sink line | 1 Iu |
 | followers M7 and M8 | 5 Iu each |
-| Total | 21.5 Iu nominal |
+| Total | 20 Iu nominal, 217 nA at tt (gain bench) |
 
-The nb sinks in M1, M4 and the replica carry about 9% more than Iu at their drain voltage. The currents bench gives the core's measured current in the README. In power-down the header opens VS and every mirror is off.
+The total is over the 190 nA of the rutsine architecture (section Blocks and current budget), because the sink line and the replica were not in it and the nb sinks in M1, M4 and the replica carry about 9% more than Iu at their drain voltage. In power-down the header opens VS, every mirror is off and the core draws 0.5 nA at ff_hot (shaper bench).
 
 ## Slope factors
 
@@ -98,6 +97,4 @@ The loop bench does not cut the loop. It injects an AC current at D and at the w
 
 ## Limitations
 
-The sinks' gain over the tails still varies over the process. The follower's V_GS is largest at the slow corners, where D5 sits lowest, so the line's drain overshoots D5 there, and z/x near x = 0.18 runs from 0.91 at ff_hot to 1.07 at ss_cold (shaper bench, schematic core). z_err_max is 0.024 at worst over the five corners. A cascode with one gate on every branch of the sink line would remove the term rather than centre it.
-
-Magic extracts no n-well junction capacitance, so the extracted core lacks about 0.29 pF on each well. signoff/pending keeps this open.
+The sinks still gain about 2% over the local diode, and the local source unit about 1% over the tails, so I5 + I6 exceeds the S23 tail by about 6% at tt. This scales x by about 0.94 inside the loop and adds a term in x to z. The two effects nearly cancel in THD, but z near its peak is about 12% below (x - x^3)/(1 + x^2) at tt (shaper bench, x = 0.51), and they are the main part of z_err_max. Mismatch was not run. The well junction capacitance is an estimate of 0.2 pF per well from an implied area of about 1500 um2, to be replaced by extraction.

@@ -1,6 +1,6 @@
-# Core layout: the sink line's follower
+# Core layout: the sink line's follower (taken out)
 
-The follower Mf, its load Nf and the capacitor Cf from nd to ns sit in a row
+The follower was drawn and then taken out with its schematic, because it slowed the whole circuit's start-up (doc/notes/shaper-z-gain.md). The drawing stood as follows. The follower Mf, its load Nf and the capacitor Cf from nd to ns sit in a row
 of their own between the sink block and the replica row. The row has its own
 substrate ring, Cf lies left of it, and nd has its own bus line. The core grew
 from 188 um by 203.2 um to 189 um by 215.0 um. The extraction gives 41 fF of

@@ -35,18 +35,7 @@
 | z_err_max | 0.033 | 0.037 | 0.040 | 0.019 | 0.021 | 0.028 |
 | D5/D6 sink V_DS (mV) | 507 | 624 | 741 | 659 | 688 | 716 |
 
-The supply moves the sinks' V_DS by 234 mV and the error by 0.007, while temperature moves the error by 0.021 with 82 mV of V_DS. So the error rises mainly with temperature on the fast process, which points at leakage into the nA-level nodes of the loop rather than at the sinks' output conductance. The operating point later traced it to the sink line (doc/notes/shaper-z-gain.md), and the line now has a follower.
-
-**Shaper again, with the sink line's follower.** `signoff sim benches/crossings.toml shaper --corner ss_cold,ff_hot_low,sf,fs,tt_bcs,tt_wcs --samples 0` on the drawn core with the follower (extracted core, other blocks schematic) gave these figures:
-
-| Row | ss_cold | ff_hot_low | sf | fs | tt_bcs | tt_wcs |
-|---|---|---|---|---|---|---|
-| shaper_z_err | 0.024 | 0.013 | 0.003 | 0.002 | 0.002 | 0.002 |
-| shaper_thd_10k (dBc) | -35.7 | -32.5 | -35.6 | -36.4 | -36.0 | -35.7 |
-| shaper_sink_vds (mV) | 206 | 512 | 515 | 399 | 453 | 454 |
-| gain_pair_vsd (mV) | 351 | 145 | 232 | 303 | 270 | 270 |
-
-Every shaper row is met at every crossing.
+The supply moves the sinks' V_DS by 234 mV and the error by 0.007, while temperature moves the error by 0.021 with 82 mV of V_DS. So the error rises mainly with temperature on the fast process, which points at leakage into the nA-level nodes of the loop rather than at the sinks' output conductance. It was not traced further, and the row stays open.
 
 **bias_ready at ss_cold, loop_ugf and vmid_ripple everywhere.** The same misses as at the five corners; each is open on the pending list with its reason.
 

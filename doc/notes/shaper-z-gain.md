@@ -1,4 +1,4 @@
-# Shaper: z too small against x at ff_hot
+# Shaper: z too small against x at ff_hot (four attempts, not kept)
 
 ## Failure
 
@@ -30,9 +30,9 @@ at 0.81 V, and the stack's output conductance gave them about 1% more over the
 current (gate tunnelling, 0.22 nA at 0 C). An ideal source that held the
 stack's drain 0.6 V above its gates brought the sinks to 0.6% over the tail.
 
-## Fix
+## Attempts
 
-The line's drain (nd) is now separate from its gates (ns). A thick-oxide NMOS
+In each attempt the line's drain (nd) was separate from its gates (ns). A thick-oxide NMOS
 follower at Iu/2 holds nd one V_GS above ns and supplies the gates' leakage,
 and 0.15 pF from nd to ns keeps the line a plain diode above the follower's
 bandwidth. The follower's shift grows at the slow corners, where D5 sits
@@ -50,15 +50,33 @@ ratio of z to its ideal value at x between 0.16 and 0.20 (x_b).
 | 4. Thick-oxide follower w=4u l=0.45u | 0.002 (0.99) | 0.024 (1.07) | 0.022 (0.91) | 0.012 (0.95) | 0.012 (1.02) |
 
 Attempt 1 met ff_hot and missed at ss_cold, attempt 2 gave too little shift
-at the fast corners, and attempts 3 and 4 meet the row at every corner.
-Attempt 4 is built, with the worst corner at 0.024. The follower and its load
-add 5 nA to the core. With it the powerdown bench gave 8.41 nA at ff_hot
+at the fast corners, and attempts 3 and 4 met the row at every corner.
+Attempt 4 was drawn in the core (doc/notes/core-line-follower-layout.md), and
+the shaper bench at the six corner crossings gave 0.002 to 0.024 with the
+extracted core. The follower and its load
+added 5 nA to the core. With it the powerdown bench gave 8.41 nA at ff_hot
 (8.23 nA before) and the loop bench 45.9 degrees to 50.1 degrees of margin
 (schematic core).
 
+### Failure: the whole circuit's start-up
+
+`signoff run signoff/rutsine.toml` with attempt 4 drawn in the core gave a
+start-up of 521 us at tt after the supply ramp, against 312 us with the plain
+line. iout came up at 250 us, fell to about 19 nA of peak by 500 us and
+recovered slowly, and the startup bench at ff_hot and ff_cold did not settle
+in its record. The likely cause, not traced in a waveform of ns, is that the follower charges
+ns quickly while its load discharges the line's gates only at Iu/2, so with
+about 2400 um2 of gate and 0.46 pF of wiring on ns an overshoot of ns takes
+hundreds of microseconds to leave while the sinks run high. The extracted shaper bench at ff_hot also gave 0.042,
+from one DC point (dv = 0) where the replica cell's currents jumped to 38 nA,
+about 0.021 without it. The follower was taken out, and the row stays open
+with attempt 4's 0.024 (schematic) as its best figure.
+
 ## Limits
 
-The shift still moves the wrong way over the process, so the spread of z/x
+A follower load that discharges ns faster than the start-up needs at least
+several Iu, beyond the power left. The shift also moves the wrong way over
+the process, so the spread of z/x
 over the corners (0.91 to 1.07) is wider than the plain diode's (0.84 to
 0.97). A level that tracks D5 itself, for example a cascode on every branch of
 the sink line with one gate, would remove the term instead of centring it.

@@ -10,7 +10,7 @@ summed to 0.47 mV. The gap was put down to the extracted core's own draw.
 
 Every run below is `signoff sim signoff/rutsine.toml shaper --corner tt
 --schematic` with its 16 fixed samples, on the schematic with the sink line's
-follower. The split runs turn mismatch off (mm_ok=0) in every MOS but the ones
+follower, which was later taken out and touches no matched group. The split runs turn mismatch off (mm_ok=0) in every MOS but the ones
 named, in a throw-away copy of the tree.
 
 | Mismatch on | Sigma of the zero (mV) |
