@@ -449,6 +449,12 @@ test startup-5.4 {one line a case after start_us} {
     lmap line [split [string trim [dict get $backward output]] \n] {lindex $line 0}
 } {start_us start_toggle_us start_ramp_us}
 
+test startup-5.5 {a bad case fails the whole run with no figure} {
+    set result [run $startup_script [list $ramp [file join $cases garbled.dat]]]
+    list [expr {[dict get $result code] != 0}] [dict get $result output] \
+        [regexp {line 4} [dict get $result message]]
+} {1 {} 1}
+
 test startup-5.6 {the final amplitude comes from after the reference only} {
     set late [write_trace startup_late.dat -duration 1.8e-3 -step 2e-7 \
         -en en_late -iout late_tone]
@@ -456,12 +462,6 @@ test startup-5.6 {the final amplitude comes from after the reference only} {
     # Settled from the first whole half period that the tracker takes
     list [dict get $result code] [near [dict get $result figures start_late_us] 75 30]
 } {0 1}
-
-test startup-5.5 {a bad case fails the whole run with no figure} {
-    set result [run $startup_script [list $ramp [file join $cases garbled.dat]]]
-    list [expr {[dict get $result code] != 0}] [dict get $result output] \
-        [regexp {line 4} [dict get $result message]]
-} {1 {} 1}
 
 # Bad input
 
