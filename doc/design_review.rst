@@ -227,7 +227,7 @@ that the covering row is still on signoff/pending.
      - Sinks as stacks of sixteen from a line fed by the tails' own units;
        z_err 0.017 at tt but still 0.040 at ff_hot (shaper bench, extracted
        core), open; a follower that lifts the line's drain met the row at
-       every corner and slowed the whole circuit's start-up, and was taken
+       every corner on the schematic and slowed the whole circuit's start-up, and was taken
        out; osc_slope met at every corner and crossing.
      - shaper_z_err, osc_slope
    * - F8

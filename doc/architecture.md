@@ -36,7 +36,7 @@ The comparator's pair is the gain cell's device at the gain cell's current densi
 
 The gain cell's drains feed the M5 and M6 drain nodes (D5, D6) against static 2 Iu sinks, so M5 carries Iu(1 + x) and M6 carries Iu(1 - x). The back-gate loop (Mulder et al., Translinear sin(x)-circuit in MOS technology using the back gate, sections II and III) sets I3/I2 = (I5/I6)^2 with I1 = I4, and the duplicates M5d and M6d give oa = I3 + I6' = Iu(2 + z) and ob = I2 + I5' = Iu(2 - z). doc/shaper.md gives the details.
 
-The loop is exact when the gain tail, the S23 tail and each of the D5 and D6 sinks carry the same current. The two tails are pairs of matched 92 um2 source units on pb. The sinks are mirrored from a local line that a third such pair drives, and each sink and the line's diode is a stack of sixteen NMOS of 800 um2 in all, so the sink follows the diode within 1.8% while D5 moves from 0.2 V to 0.72 V over the corners. At ff_hot the line's diode sits under 5 U_T and loses its gates' leakage, which puts the sinks 3.2% over the tails and costs z 15% of its slope against x. A follower that lifts the line's drain met shaper_z_err at every corner but slowed the whole circuit's start-up, and was taken out (doc/notes/shaper-z-gain.md).
+The loop is exact when the gain tail, the S23 tail and each of the D5 and D6 sinks carry the same current. The two tails are pairs of matched 92 um2 source units on pb. The sinks are mirrored from a local line that a third such pair drives, and each sink and the line's diode is a stack of sixteen NMOS of 800 um2 in all, so the sink follows the diode within 1.8% while D5 moves from 0.2 V to 0.72 V over the corners. At ff_hot the line's diode sits under 5 U_T and loses its gates' leakage, which puts the sinks 3.2% over the tails and costs z 15% of its slope against x. A follower that lifts the line's drain met shaper_z_err at every corner on the schematic but slowed the whole circuit's start-up, and was taken out (doc/notes/shaper-z-gain.md).
 
 The period is T = 4 C V_h / Ich + 4 t_d, and the peak output current is i_pk = G (oa - ob)_pk = 2 G z_pk Iu.
 
@@ -62,7 +62,7 @@ The nb line is set by the reference device at the iref pin and the pb line by an
 
 The reference loop from node d through the nb follower and the reference device back to d has about 39 degrees of margin with 3 pF on the pin and about 13 degrees with none at tt (bias_loop bench, the bias block alone with the other blocks' gate loads as capacitors). Every compensation tried that reaches 45 degrees with a bare pin also lowered the crossover from about 200 kHz to 40 kHz or less and raised nb's impedance at 10 kHz to 40 kHz, which cost THD before, so none is fitted (doc/notes/bias-loop-margin.md).
 
-vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pair gates. A follower with a local loop cut it to about 1 mV but was barely stable with the parked load and stopped the solver in several runs. A buffer from a filtered copy of the stack met the 1 mV row at every corner in the block benches, but in the whole run with the drawn core the shaper, comparator, loop and sine benches lost their figures, so it was taken out too (doc/notes/vmid-buffer.md).
+vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pair gates. A follower with a local loop cut it to about 1 mV but was barely stable with the parked load and stopped the solver in several runs. A buffer from a filtered copy of the stack met the 1 mV row at every corner in the block benches, but in a whole run with the drawn core, which also held the sink line's follower, the shaper, comparator, loop and sine benches lost their figures, so it was taken out too (doc/notes/vmid-buffer.md).
 
 ## Ports
 

@@ -27,15 +27,16 @@ fraction. Three terms add up. The line's stack was a diode at 0.134 V, under
 5 U_T at 70 C, and lost about 1% to its own drain's saturation. The sinks sat
 at 0.81 V, and the stack's output conductance gave them about 1% more over the
 0.67 V of difference. The 2400 um2 of gates on ns drew 0.29 nA of the line's
-current (gate tunnelling, 0.22 nA at 0 C). An ideal source that held the
+current (0.22 nA at 0 C, so most likely gate tunnelling, which barely moves
+with temperature). An ideal source that held the
 stack's drain 0.6 V above its gates brought the sinks to 0.6% over the tail.
 
 ## Attempts
 
-In each attempt the line's drain (nd) was separate from its gates (ns). A thick-oxide NMOS
-follower at Iu/2 holds nd one V_GS above ns and supplies the gates' leakage,
-and 0.15 pF from nd to ns keeps the line a plain diode above the follower's
-bandwidth. The follower's shift grows at the slow corners, where D5 sits
+In each attempt the line's drain (nd) was separate from its gates (ns). An NMOS
+follower at Iu/2 (thick-oxide except in attempt 2) held nd one V_GS above ns
+and supplied the gates' leakage, and 0.15 pF from nd to ns kept the line a
+plain diode above the follower's bandwidth. The follower's shift grows at the slow corners, where D5 sits
 lowest, so a large shift overcorrects there. Each attempt was run with
 `signoff sim signoff/rutsine.toml shaper --schematic --samples 0` at the five
 corners (schematic core). The table gives z_err_max, and in brackets the
