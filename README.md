@@ -45,7 +45,7 @@ far with its cause and fix.
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
 
-The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 09b7841, 2026-12-24.
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 3e6bb93, 2026-12-24.
 
 ### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
 
