@@ -7,12 +7,19 @@ BLOCK_BENCHES := bias osc cmp gain shaper out loop
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 GDS := build/gds/rutsine_core.gds
+CTRL_NETLIST := build/ctrl/sine_ctrl.spice
+CTRL_SOURCES := rtl/sine_ctrl.sv flow/config.mk flow/ctrl.sdc flow/ctrl.tcl flow/sta.tcl \
+	flow/make_tracks.tcl flow/fastroute.tcl scripts/ctrl_netlist.tcl
+SIGNOFF_RUN ?= build/signoff
+MODEL_SWEEP ?= build/model/sweep.csv
 
 .PHONY: setup sine test bench signoff pending clean layout gds layout-png rules crossings
+.PHONY: datasheet ctrl
 
 # install the packages that the scripts use
 setup:
 	apt-get update -qq && apt-get install -y -qq tcl8.6 tcllib make
+	$(PYTHON_EXE) -m pip install --quiet matplotlib
 
 # run the whole-circuit sine bench at one corner and print its figures
 sine: $(GDS)
@@ -56,6 +63,24 @@ rules: $(GDS)
 # plot the drawn core into doc/core_layout.png
 layout-png: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
+
+# refill the datasheet's table and curves from a sign-off run and the model
+# sweep: make datasheet RUN=".ci/run on a clean clone of commit X" MODEL_RUN="..."
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run in RUN"; exit 1; }
+	$(PYTHON_EXE) scripts/datasheet.py table --run $(SIGNOFF_RUN) --name "$(RUN)" --doc doc/datasheet.md
+	$(PYTHON_EXE) scripts/datasheet.py figures --run $(SIGNOFF_RUN) --name "$(RUN)" --out doc/datasheet
+	@test -n "$(MODEL_RUN)" || { echo "datasheet: name the run of the model sweep in MODEL_RUN"; exit 1; }
+	$(PYTHON_EXE) scripts/datasheet.py model --sweep $(MODEL_SWEEP) --name "$(MODEL_RUN)" --out doc/datasheet
+
+# route sine_ctrl through the stock flow and write its transistor netlist
+ctrl: $(CTRL_NETLIST)
+
+$(CTRL_NETLIST): $(CTRL_SOURCES)
+	tclsh flow/ctrl.tcl build/ctrl/flow
+	tclsh scripts/ctrl_netlist.tcl build/ctrl/6_final.v build/ctrl/6_final.spef $@
+
+sine bench signoff crossings: $(CTRL_NETLIST)
 
 clean:
 	rm -rf build

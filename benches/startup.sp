@@ -3,6 +3,11 @@
 .include ../spice/rutsine.spice
 .include lib/fixture.sp
 
+* Tighten the charge tolerance for the control logic's edges. With the
+* default, ngspice stopped with a timestep too small on the bench source at
+* the enable or bias-ready edge at ss_cold, tt and ss_hot.
+.option chgtol=1e-15
+
 * supply ramp from 0 V in 10 us, in both cases
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vsup vsup 0 pwl(0 0 10u {vdd})
@@ -15,18 +20,20 @@ Viref irefm iref 0
 Vctl ctl 0 pwl(0 1 1m 1)
 Xen ctl vsup en bench_enable
 
-Xdut vdd 0 iref en iout phase rutsine
+Xdut vdd 0 iref en iout phase ready rutsine
 XCph phase 0 cparasitic c=5f
+XCrd ready 0 cparasitic c=10f
 Viout iout load 0
 Xload load bench_load
 
 .control
-save v(vdd) v(en) v(phase) i(Viout) i(Vdd) i(Viref)
+save v(vdd) v(en) v(phase) i(Viout) i(Vdd) i(Viref) v(xdut.rdy) v(ready)
 
 * run the supply ramp with en high
 tran 0.2u 800u
-linearize v(vdd) i(Viout) i(Vdd) i(Viref)
+linearize v(vdd) i(Viout) i(Vdd) i(Viref) v(xdut.rdy) v(phase) v(ready) v(en)
 wrdata startup_ramp.dat v(vdd) i(Viout) i(Vdd) i(Viref)
+wrdata ready_ramp.dat v(xdut.rdy) v(phase) v(ready) v(en)
 
 * find a top peak of the triangle (phase falls there) with en rising at 20 us
 alter @vctl[pwl] = [ 0 0 20u 0 20.1u 1 ]
@@ -40,6 +47,7 @@ let t_rise = t_low + 0.1u
 let t_stop = t_rise + 600u
 alter @vctl[pwl] = [ 0 0 20u 0 20.1u 1 $&t_peak 1 $&t_fall 0 $&t_low 0 $&t_rise 1 ]
 tran 0.2u $&t_stop
-linearize v(en) i(Viout) i(Vdd) i(Viref)
+linearize v(en) i(Viout) i(Vdd) i(Viref) v(xdut.rdy) v(phase) v(ready)
 wrdata startup_toggle.dat v(en) i(Viout) i(Vdd) i(Viref)
+wrdata ready_toggle.dat v(xdut.rdy) v(phase) v(ready) v(en)
 .endc

@@ -71,7 +71,8 @@ First review
      - The logic stayed on vdd in power-down and leaked 3 nA to 6 nA at 70 C.
      - high
      - Header switch on en, fill cells without decap, ready clamped low.
-     - open: ioff row with the logic in the powerdown bench, logic not built yet
+     - ioff with the routed logic in the powerdown bench at every corner,
+       ctrl_ioff on the logic alone
    * - L4
      - Counting the reference at vdd while running but not in power-down
        weakened the ioff row.
@@ -144,7 +145,9 @@ Second review
      - The counter must be held in reset, and ready low, until bias-ready,
        which comes after the logic rail is up; ready is checked on transistors
        in the sine and startup benches.
-     - open: the control logic is not built yet
+     - ctrl_reset, ctrl_bench; ready_edges, ready_low and ready_off in the
+       sine bench, ready_edges_ramp, ready_low_ramp, ready_edges_toggle,
+       ready_low_toggle and ready_off_toggle in the startup bench
    * - R3
      - The THD rows could pass on a schematic core while the extracted core,
        with more capacitance on D5 and D6, distorts more.

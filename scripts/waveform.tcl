@@ -1,7 +1,6 @@
 # Bench waveform measurements
 
 namespace eval waveform {
-    variable columns 8
     variable min_samples 64
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
@@ -46,12 +45,12 @@ proc waveform::supply {} {
     return [expr {double($vdd)}]
 }
 
-proc waveform::load {path} {
-    variable columns
+proc waveform::load {path {names {en iout ivdd iiref}}} {
     variable min_samples
     variable number
     variable step_tolerance
 
+    set columns [expr {2 * [llength $names]}]
     if {![file isfile $path]} {
         error "$path: no such file"
     }
@@ -59,12 +58,11 @@ proc waveform::load {path} {
         error "$path: cannot be read ($channel)"
     }
 
-    # Parse the wrdata columns
+    # Parse the wrdata columns, a time and a value for each name
     set t {}
-    set en {}
-    set iout {}
-    set ivdd {}
-    set iiref {}
+    foreach name $names {
+        set column($name) {}
+    }
     set times {}
     set lines {}
     set line_number 0
@@ -84,13 +82,13 @@ proc waveform::load {path} {
                     error "$path line $line_number: \"$field\" is not a number"
                 }
             }
-            lassign $fields t0 v0 t1 v1 t2 v2 t3 v3
-            lappend t [expr {double($t0)}]
-            lappend times [list $t1 $t2 $t3]
-            lappend en [expr {double($v0)}]
-            lappend iout [expr {double($v1)}]
-            lappend ivdd [expr {double($v2)}]
-            lappend iiref [expr {double($v3)}]
+            lappend t [expr {double([lindex $fields 0])}]
+            set others {}
+            foreach name $names {time value} $fields {
+                lappend column($name) [expr {double($value)}]
+                lappend others $time
+            }
+            lappend times [lrange $others 1 end]
             lappend lines $line_number
         }
     } finally {
@@ -134,8 +132,11 @@ proc waveform::load {path} {
         }
     }
 
-    return [dict create path $path t $t en $en iout $iout ivdd $ivdd iiref $iiref \
-        step $step count $count]
+    set data [dict create path $path t $t step $step count $count]
+    foreach name $names {
+        dict set data $name $column($name)
+    }
+    return $data
 }
 
 # Index i of the sample with t(i) <= time < t(i+1), kept inside the record

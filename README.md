@@ -10,7 +10,14 @@ two n-wells maps x to z = (x - x^3)/(1 + x^2), and cascoded mirrors with a gain
 of 7 push and pull the sine into the electrodes. Every current is a ratio of
 the chip's 10 nA reference, and nothing is trimmed. The gain cell and the
 shaper form the drawn core, rutsine_core, which every whole-circuit run
-simulates extracted.
+simulates extracted. A small control logic, sine_ctrl, counts the phase
+periods and raises ready three whole periods after bias-ready; it is routed
+through the kit's stock OpenROAD flow and acts as transistors in the
+whole-circuit runs.
+
+doc/datasheet.md is the datasheet, written for an integrator, with the
+electrical characteristics and the typical curves. doc/ctrl.md describes the
+control logic and doc/model.md the Verilog-A model of the whole source.
 
 ```
             +--------------------------------------------------------------+
@@ -19,19 +26,19 @@ simulates extracted.
             +----+-----------------+-----------------+---------------------+
                  |                 |                 | rdy
             +----v-----+   up/dn  +v-------------+   |
-            | osc      |<---------| cmp          |---+---------------------> phase
-            | 2 pF MIM |--------->| k-ratioed    |   |
-            +----+-----+   vtri   | loads, one   |   |
-                 | vtri, vmid     | per threshold|   |
-                 |                +--------------+   |
-            +----v-------------------------------+   |
-            | core (drawn): gain cell drains     |   |
-            |   into D5, D6; shaper, wells A, B  |   |
+            | osc      |<---------| cmp          |---+------------+--------> phase
+            | 2 pF MIM |--------->| k-ratioed    |   |            |
+            +----+-----+   vtri   | loads, one   |   |   +--------v-------+
+                 | vtri, vmid     | per threshold|   +-->| sine_ctrl:     |
+                 |                +--------------+   |   | ready counter  |---> ready
+            +----v-------------------------------+   |   | on a rail      |
+            | core (drawn): gain cell drains     |   |   | gated by en    |
+            |   into D5, D6; shaper, wells A, B  |   |   +----------------+
             +----+-------------------------------+   |
                  | oa = Iu(2 + z), ob = Iu(2 - z)    |
             +----v-------------------------------+   |
             | out: 2 Iu taken off by a matched   |<--+
-            |      line, push and pull x 7,      |-----------------------> iout
+            |      line, push and pull x 7,      |-------------------------> iout
             |      clamped until rdy and a timer |
             +------------------------------------+
 ```
@@ -150,8 +157,7 @@ copies its tables into the results above, where RUN names the run.
 | en | input | enable, active high, CMOS levels, 1 kohm source in the benches |
 | iout | output | sine current into two electrodes of 100 kohm in parallel with 20 nF in series through 500 ohm, returning to 0.6 V; high impedance while en is low |
 | phase | output | comparator state, full swing, high while the triangle rises; 5 fF load in the benches |
-
-The ready output and its control logic are not built yet.
+| ready | output | high from the fourth rising phase edge after bias-ready (three whole periods) until en falls, driven from vdd and low in power-down; 10 fF load in the benches |
 
 ## Blocks
 
@@ -164,6 +170,8 @@ The ready output and its control logic are not built yet.
 | rutsine_shaper | spice/shaper.spice | back-gate translinear loop M1 to M6 with duplicates M5d and M6d, well followers, 800 um2 D5 and D6 sinks on a local line, VS rail |
 | rutsine_core | spice/core.spice, layout/core.tcl | gain cell and shaper, drawn in Magic from the kit's generators |
 | rutsine_out | spice/out.spice | class-A output stage with a gain of 7 into the electrode load, 2 Iu taken off by a matched line, clamped until bias-ready and a settling timer |
+| rutsine_ctrl_rail | spice/ctrl.spice | thick-oxide header that gates the logic's rail with en, 1.35 pF MIM rail capacitor, ready driven low in power-down |
+| sine_ctrl | rtl/sine_ctrl.sv, flow/ctrl.tcl | four-stage count clocked by phase and cleared by bias-ready, routed by the stock flow; build/ctrl/sine_ctrl.spice is its routed netlist with the kit's cells as transistors |
 | rutsine | spice/rutsine.spice | top level |
 
 ## Benches

@@ -74,7 +74,7 @@ vmid, two source-unit V_SG below vdd, carries 7 mV to 9 mV of ripple from the pa
 | en | input | enable, active high, CMOS levels |
 | iout | output | sine current into the electrode load, which returns to 0.6 V; high impedance while en is low |
 | phase | output | comparator state, full swing, high while the triangle rises |
-| ready | output | asserted once three whole periods have passed after en rises; low while en is low (control logic, not built yet) |
+| ready | output | asserted on the fourth rising phase edge after bias-ready, three whole periods after the first; low while en is low |
 
 ## Current budget
 
@@ -88,10 +88,17 @@ Currents at tt. The first column is the first cut's, from a run of the whole cir
 | rutsine_gain | 21 | 21 | tail |
 | rutsine_shaper | 217 | 225 | VS rail 70, S23 tail 20, sink line 20, followers 100, forcing sinks and replica in VS |
 | rutsine_out | 87 | 80 | push and pull idle 42, pull diode 21, remainder diodes 12, sink line 5 |
+| sine_ctrl and its rail | | 5 | four flops and the clock tree at 10 kHz, 4.2 nA at tt in the ctrl bench |
 | reference, counted at vdd | 10 | 10 | |
-| Total | 439 (0.527 uW) | 466 (0.559 uW) | |
+| Total | 439 (0.527 uW) | 471 (0.565 uW) | |
 
-The power limit of 0.6 uW is 500 nA at 1.2 V, so about 34 nA remain for the control logic's gated rail and for faster well loops.
+The power limit of 0.6 uW is 500 nA at 1.2 V, so about 29 nA remain for faster well loops.
+
+## Control logic
+
+sine_ctrl (rtl/sine_ctrl.sv) is a four-stage count clocked by phase and cleared while bias-ready is low. Because the comparator is parked with phase high until bias-ready, the first rising phase edge comes a quarter period after the release and ready rises on the fourth, three whole periods later. The first two stages also synchronise the release of the clear. The logic is routed by the kit's stock OpenROAD flow (flow/ctrl.tcl) and its routed netlist, with the kit's standard cells as transistors, is part of every whole-circuit bench.
+
+Its rail is cut in power-down by a thick-oxide header on off, with a 1.35 pF MIM capacitor instead of the stock decap cells, which leak, and ready leaves through two NOR gates on vdd that hold it low while en is low (spice/ctrl.spice). The rail comes up at enable while bias-ready is still low, so the count starts cleared. doc/ctrl.md gives the logic's ports, flow results and benches.
 
 ## Mismatch budget
 
