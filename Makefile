@@ -10,6 +10,8 @@ GDS := build/gds/rutsine_core.gds
 CTRL_NETLIST := build/ctrl/sine_ctrl.spice
 CTRL_SOURCES := rtl/sine_ctrl.sv flow/config.mk flow/ctrl.sdc flow/ctrl.tcl flow/sta.tcl \
 	flow/make_tracks.tcl flow/fastroute.tcl scripts/ctrl_netlist.tcl
+MODEL := build/model/rutsine.osdi
+SWEEP := v108 v114 v120 v126 v132 t00 t18 t35 t52 t70
 SIGNOFF_RUN ?= build/signoff
 MODEL_SWEEP ?= build/model/sweep.csv
 
@@ -47,7 +49,31 @@ crossings: $(addprefix build/crossings/,$(addsuffix .txt,$(CROSSINGS)))
 build/crossings/%.txt: $(GDS)
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $* --samples 0 -j 1 \
-		--out build/crossings/$* | tee $@
+		--out build/crossings/$* > $@.log || { cat $@.log; exit 1; }
+	mv $@.log $@
+	cat $@
+
+# compile the Verilog-A model into build/model/rutsine.osdi
+.PHONY: model model-sweep
+model: $(MODEL)
+
+$(MODEL): model/rutsine.va
+	mkdir -p build/model
+	openvaf model/rutsine.va -o $(MODEL)
+
+# run the model over supply and temperature at tt, outside CI, into
+# build/model/sweep.csv; make -j2 model-sweep runs two points side by side
+model-sweep: build/model/sweep.csv
+
+build/model/sweep.csv: $(addprefix build/model/sweep/,$(addsuffix .txt,$(SWEEP)))
+	tclsh benches/model/sweep.tcl $@ model_sweep $(addprefix build/model/sweep/,$(SWEEP))
+
+build/model/sweep/%.txt: $(GDS) $(MODEL) $(CTRL_NETLIST)
+	mkdir -p build/model/sweep
+	signoff sim benches/model_sweep.toml model_sweep --corner sweep_$* --samples 0 -j 1 \
+		--out build/model/sweep/$* > $@.log || { cat $@.log; exit 1; }
+	mv $@.log $@
+	cat $@
 
 # draw rutsine_core and write build/gds/rutsine_core.gds
 layout gds:
@@ -80,7 +106,7 @@ $(CTRL_NETLIST): $(CTRL_SOURCES)
 	tclsh flow/ctrl.tcl build/ctrl/flow
 	tclsh scripts/ctrl_netlist.tcl build/ctrl/6_final.v build/ctrl/6_final.spef $@
 
-sine bench signoff crossings: $(CTRL_NETLIST)
+sine bench signoff crossings: $(CTRL_NETLIST) $(MODEL)
 
 clean:
 	rm -rf build

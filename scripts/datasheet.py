@@ -519,7 +519,9 @@ CHARACTERISTICS = [
     ("Output excursion after en falls, over the final peak",
      ("row", "off_excursion"), ("figure", "sine", "off_excursion", None), ""),
     ("Reference loop phase margin, 0 pF and 3 pF on iref", ("row", "bias_loop_pm"), None, "deg"),
+    ("ready, rising phase edges from bias-ready to ready", ("row", "ready_edges"), None, ""),
     ("Model amplitude against the transistors", ("row", "model_amp"), None, "%"),
+    ("Model frequency against the transistors", ("row", "model_freq_error"), None, "%"),
     ("Failed checks of the control logic's bench", ("row", "ctrl_bench"), None, ""),
     ("Unknown outputs after reset", ("row", "ctrl_reset"), None, ""),
     ("Setup slack of the routed logic, slow and fast", ("row", "ctrl_setup"), None, "ns"),
@@ -666,8 +668,8 @@ def render_table(table, run):
     corners = ", ".join(run.corners)
     out = [f"Every figure below comes from the sign-off run {table['name']}. "
            f"Min and max are taken over the corners {corners}, and typ is tt. "
-           "In the From column, extracted core means transistors with rutsine_core extracted from its layout "
-           "and the other blocks from their schematics, schematic means the block alone from its schematic, "
+           "In the From column, extracted core means transistors with rutsine_core extracted from its layout, "
+           "the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, "
            "model means the Verilog-A model, and RTL and routed logic mean the control logic.", ""]
     out += ["| Condition | Min | Typ | Max | Unit |", "|---|---|---|---|---|"]
     for line in table["operating"]:

@@ -1,0 +1,2 @@
+* leaf of the inliner test
+R4 leaf 0 4

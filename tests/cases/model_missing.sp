@@ -1,0 +1,2 @@
+* deck that includes a file that is not there
+.include model_nowhere.sp

@@ -1,0 +1,2 @@
+* sweep
+.param vdd=1.2

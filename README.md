@@ -122,19 +122,24 @@ built yet, each with its reason. `make pending` prints it.
 
 ## Running it
 
-You need the machine's ngspice, Magic, the IHP SG13G2 kit under $PDK_ROOT, a
-Python with the klayout module (`$PYTHON_EXE`) and the `signoff` command, which
-is the project's sign-off tool. Its last line is the verdict, and only
+You need the machine's ngspice, Magic, the IHP SG13G2 kit under $PDK_ROOT,
+Icarus Verilog, Yosys, OpenROAD with the stock flow in $FLOW_HOME, OpenVAF, a
+Python with the klayout and matplotlib modules (`$PYTHON_EXE`) and the
+`signoff` command, which is the project's sign-off tool. Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
 ```
-make setup          # Tcl packages
+make setup          # Tcl packages and matplotlib
 make gds            # draw rutsine_core into build/gds/rutsine_core.gds
+make ctrl           # route sine_ctrl and write build/ctrl/sine_ctrl.spice
+make model          # compile model/rutsine.va into build/model/rutsine.osdi
 make rules          # the project's own check of LU.b and the wide-metal rules
 make test           # tests of the measurement and rule-check scripts
 make sine           # the whole-circuit sine bench at tt, with its figures
 make signoff        # signoff run signoff/rutsine.toml
+make model-sweep    # the model over supply and temperature, outside CI
+make datasheet RUN="..." MODEL_RUN="..."   # refill doc/datasheet.md and its curves
 ```
 
 To run one deck alone at one corner, build the GDS once and then, for example,
@@ -144,7 +149,8 @@ the signoff command for the fixed-seed mismatch samples, or `--schematic` to
 simulate the core from its schematic. `signoff run signoff/core.toml` checks
 the drawn core alone (DRC, LVS, extraction and its 10 kHz THD), and
 `make -j6 crossings` runs the block benches once at the corner crossings outside
-CI. After a sign-off run, `tclsh scripts/results.tcl README.md build "RUN"`
+CI. The whole-circuit benches need `make ctrl` and `make model` first (the
+Makefile's bench and sine targets build them). After a sign-off run, `tclsh scripts/results.tcl README.md build "RUN"`
 copies its tables into the results above, where RUN names the run.
 
 ## Pins

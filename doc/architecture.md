@@ -100,6 +100,10 @@ sine_ctrl (rtl/sine_ctrl.sv) is a four-stage count clocked by phase and cleared 
 
 Its rail is cut in power-down by a thick-oxide header on off, with a 1.35 pF MIM capacitor instead of the stock decap cells, which leak, and ready leaves through two NOR gates on vdd that hold it low while en is low (spice/ctrl.spice). The rail comes up at enable while bias-ready is still low, so the count starts cleared. doc/ctrl.md gives the logic's ports, flow results and benches.
 
+## Model
+
+model/rutsine.va is an event-free Verilog-A model of the whole source: a bias-ready state, the comparator as a continuous bistable state, the timing capacitor integrating its charge current, the gain cell's tanh, the shaper's (x - x^3)/(1 + x^2) behind the well loops' lag, and the output stage's gain behind its own lag. The model bench characterises the blocks at each corner, runs the model with those figures and compares it with the whole circuit on transistors. Its THD reads 6 dB to 9.4 dB below the transistors', because the core's distortion at 10 kHz is more than one lag (doc/notes/model-thd.md). doc/model.md gives its equations and parameters.
+
 ## Mismatch budget
 
 Each term is a sigma at tt. The budget splits each figure over the blocks, and each block's term is checked by a row of the project's own with 16 fixed-seed samples on its short bench. The last column is measured: a block bench at tt with 16 fixed-seed samples and mismatch left on only in the devices named, every other MOS with mm_ok=0, the core from its schematic (split runs of the shaper bench with `--schematic`, from a throw-away copy of the tree), or the project's own row where the term has one.

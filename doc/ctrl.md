@@ -26,7 +26,7 @@ spice/ctrl.spice holds rutsine_ctrl_rail, which is placed beside the routed logi
 | ready | the chip's ready pin, driven from vdd |
 | vlogic | the logic's gated rail |
 
-A thick-oxide PMOS header (2 um by 0.45 um) feeds vlogic from vdd while off is low. It leaks 11 pA at ff_hot with the full supply across it, against 180 pA for an sg13_lv_pmos of the same on-resistance. A 1.35 pF MIM capacitor on vlogic supplies each phase edge, because the stock decap cells leak and are left out of the fill. ready leaves through two NOR gates on vdd with off as one input. In power-down they drive ready low, and the floating ready_logic draws no crossover current because the off PMOS opens each pull-up stack.
+A thick-oxide PMOS header (2 um by 0.45 um) feeds vlogic from vdd while off is low. It leaks 11 pA at ff_hot with the full supply across it, against 180 pA for an sg13_lv_pmos of the same on-resistance. A 1.35 pF MIM capacitor on vlogic supplies each phase edge, because the stock decap cells leak and are left out of the fill. ready leaves through two NOR gates on vdd with off as one input. In power-down they drive ready low, and the floating ready_logic draws no crossover current because the off PMOS opens each pull-up stack. The two NMOS that off turns on in power-down are thick-oxide, because thin-oxide gates there drew 1.6 nA from off at ff_hot (doc/notes/ctrl-clamp-gate-leakage.md).
 
 When en rises, vlogic comes up within tens of nanoseconds while bias-ready is still low, so the count is cleared before it can see a clock, which is the fix of case R2 in the design review.
 
@@ -71,5 +71,19 @@ The transistor bench (benches/ctrl.sp) feeds phase through 10 kohm with 0.5 ns e
 The running current includes the cells' leakage, which at ff_hot is about 100 nA for ten cells of thin-oxide devices. It only counts while the source runs, and the power row is set at the typical corner. In power-down the logic adds 0.17 nA at ff_hot to the analog's 8.2 nA.
 
 The planted fault tests/faults/fault_ready_count.patch takes ready from the third stage. ctrl_bench catches it with 9 failures, the reset test still gives no unknown output, and the transistor bench gives ready 2.75 periods after bias-ready at tt (`signoff sim` of the ctrl bench on a patched copy after `make ctrl`).
+
+## In the whole circuit
+
+The top level places the rail and the routed netlist beside the analog blocks, with bias-ready taken from the bias block's rdy. The sine, startup and powerdown benches therefore run the logic as transistors, and scripts/ready_figures.tcl reads ready, phase and rdy from the sine and startup records. The decks that hold the logic set `.option chgtol=1e-15`, without which ngspice stopped at the enable or bias-ready edge at some corners (doc/notes/ctrl-whole-circuit-timestep.md).
+
+| Corner | ready edges, sine | ready edges, supply ramp | ready edges, en dropped for 40 us | ioff (nA) |
+|---|---|---|---|---|
+| tt | 4 | 4 | 4 | 0.61 |
+| ss_cold | 4 | 4 | 4 | 0.18 |
+| ff_hot | 4 | 4 | 4 | 8.50 |
+| ff_cold | 4 | 4 | 4 | 1.57 |
+| ss_hot | 4 | 4 | 4 | 1.06 |
+
+These come from `signoff sim signoff/rutsine.toml sine startup powerdown --corner C --samples 0` in the work tree of this change (extracted core, other blocks from their schematics, routed logic). ready stayed under 1% of vdd until bias-ready and in power-down, and over 99.9% of vdd from its edge to power-down, in every run.
 
 doc/notes/ctrl-rail-droop.md, doc/notes/ctrl-bench-edges.md, doc/notes/ctrl-flow-floorplan.md and doc/notes/ctrl-cosim-ready.md record what failed on the way.
