@@ -188,11 +188,16 @@ benches/lib/fixture.sp, and reaches every corner of signoff/rutsine.toml.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sine | benches/sine.sp, post scripts/sine_figures.tcl | thd_dbc, h2_dbc, h3_dbc, freq_khz, amp_na, wake_us, power_uw, cycles, on_excursion, off_excursion |
+| sine | benches/sine.sp, post scripts/sine_figures.tcl and scripts/ready_figures.tcl | thd_dbc, h2_dbc, h3_dbc, freq_khz, amp_na, wake_us, power_uw, cycles, on_excursion, off_excursion, and ready_edges, ready_low, ready_high, ready_off of the ready pin |
 | powerdown | benches/powerdown.sp | ioff_na (vdd and iref together, from a transient) |
-| startup | benches/startup.sp, post scripts/startup_figures.tcl | start_us, the worst of a supply ramp with en high and en dropped at a triangle peak for 40 us |
+| startup | benches/startup.sp, post scripts/startup_figures.tcl and scripts/ready_figures.tcl | start_us, the worst of a supply ramp with en high and en dropped at a triangle peak for 40 us, and the ready figures of each case |
 | loop | benches/loop.sp | pm_deg and ugf_khz of both well loops at three points of the swing |
 | bias_loop | benches/bias_loop.sp | pm_deg of the reference loop with 3 pF and with no pin capacitance |
 | currents | benches/currents.sp | supply current of each block while running |
 | core | benches/core.sp | the drawn core's 10 kHz THD, in signoff/core.toml |
 | bias, osc, cmp, gain, shaper, out | benches/*.sp | the project's own block rows in signoff/rutsine.toml |
+| model | benches/model.tcl, decks in benches/model/ | amp_error_pct, freq_error_pct, thd_diff_db and freq_khz of the Verilog-A model against the whole circuit on transistors at each corner |
+| ctrl | benches/ctrl.sp | the routed logic on its gated rail: ready_periods, irun_na, ioff_na, droop_mv |
+| ctrl_rtl | benches/ctrl_bench.tcl, benches/ctrl_cosim.sv | failures of the self-checking bench, sine_ctrl in Icarus around the model through d_cosim |
+| ctrl_reset | benches/ctrl_reset.tcl, benches/ctrl_reset_tb.sv | unknown_outputs after reset, RTL and routed netlist in Icarus |
+| ctrl_flow | flow/ctrl.tcl | setup_slack_ns, hold_slack_ns and violations of the stock flow's run |
