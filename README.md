@@ -52,31 +52,40 @@ far with its cause and fix.
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
 
-The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 3e6bb93, 2026-12-24.
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 031a4f0, 2026-12-25.
 
 ### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD of the output current, extracted core, every corner | at most -28 | -32.721 | dBc | ss_cold | -36.332 | -32.721 | met on the schematic |
-| THD of the output current over 16 fixed-seed mismatch samples | at most -28 | -23.407 | dBc | tt sample 8 | -37.738 | -23.407 | missed on the schematic |
-| THD stretch goal, every corner | at most -34 | -32.721 | dBc | ss_cold | -36.332 | -32.721 | missed on the schematic (stretch) |
-| Output frequency, untrimmed, every corner | at least 7.5, at most 12.5 | 8.0776 | kHz | ss_hot | 8.0776 | 10.752 | met on the schematic |
-| Peak output current into the electrode load, untrimmed, every corner | at least 30, at most 50 | 34.434 | nA | ff_hot | 34.434 | 40.169 | met on the schematic |
-| Peak output current over 16 fixed-seed mismatch samples | at least 30, at most 50 | 34.459 | nA | tt sample 5 | 34.459 | 43.764 | met on the schematic |
+| THD of the output current, extracted core, every corner | at most -28 | -32.719 | dBc | ss_cold | -36.329 | -32.719 | met on the schematic |
+| THD of the output current over 16 fixed-seed mismatch samples | at most -28 | -23.407 | dBc | tt sample 8 | -37.736 | -23.407 | missed on the schematic |
+| THD stretch goal, every corner | at most -34 | -32.719 | dBc | ss_cold | -36.329 | -32.719 | missed on the schematic (stretch) |
+| Output frequency, untrimmed, every corner | at least 7.5, at most 12.5 | 8.077 | kHz | ss_hot | 8.077 | 10.752 | met on the schematic |
+| Peak output current into the electrode load, untrimmed, every corner | at least 30, at most 50 | 34.436 | nA | ff_hot | 34.436 | 40.171 | met on the schematic |
+| Peak output current over 16 fixed-seed mismatch samples | at least 30, at most 50 | 34.461 | nA | tt sample 5 | 34.461 | 43.767 | met on the schematic |
 | Enable to within 5% of the final amplitude, every corner | at most 300 | 243.3 | us | ss_cold | 182.9 | 243.3 | met on the schematic |
-| Supply power while running, with the 10 nA reference counted at vdd | at most 0.6 | 0.52272 | uW | tt | 0.52272 | 0.52272 | met on the schematic |
-| Supply current with enable low, every corner | at most 10 | 8.153 | nA | ff_hot | 0.17456 | 8.153 | met on the schematic |
+| Supply power while running, with the 10 nA reference counted at vdd | at most 0.6 | 0.52615 | uW | tt | 0.52615 | 0.52615 | met on the schematic |
+| Supply current with enable low, every corner | at most 10 | 8.4958 | nA | ff_hot | 0.17669 | 8.4958 | met on the schematic |
 | Whole output periods between 300 us and 1.1 ms after enable, typical corner | at least 5 | 6 |  | tt | 6 | 6 | met on the schematic |
 | Whole output periods between 300 us and 1.1 ms after enable, every corner | at least 5 | 6 |  | tt | 6 | 8 | met on the schematic |
 | Phase margin of each back-gate well loop over the input swing, every corner | at least 45 | 51.832 | deg | ff_hot | 51.832 | 54.357 | met on the schematic |
-| Supply ramp with enable high to within 5% of the final amplitude, every corner | at most 300 |  | us |  |  |  | not measured |
-| Verilog-A model amplitude against the transistors at the same corner | at most 5 |  | % |  |  |  | not measured |
-| Failed checks in the control logic's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed control logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed control logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing, DRC and antenna violations of the routed control logic | at most 0 |  |  |  |  |  | not measured |
+| Supply ramp with enable high to within 5% of the final amplitude, every corner | at most 300 | 422 | us | ss_cold | 266 | 422 | missed on the schematic |
+| Verilog-A model amplitude against the transistors at the same corner | at most 5 | 1.7314 | % | ss_cold | 0.50935 | 1.7314 | met on the schematic |
+| Failed checks in the control logic's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed control logic, slow and fast corners | at least 0 | 49999 | ns | tt | 49999 | 49999 | met |
+| Worst hold slack of the routed control logic, slow and fast corners | at least 0 | 0.119 | ns | tt | 0.119 | 0.119 | met |
+| Routing, DRC and antenna violations of the routed control logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Rising phase edges from bias-ready to ready, routed logic on transistors | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Highest ready from enable to bias-ready, over vdd | at most 0.1 | 2.2188e-06 |  | ff_hot | 3.2429e-08 | 2.2188e-06 | met on the schematic |
+| Lowest ready from its rising edge to power-down, over vdd | at least 0.9 | 0.99991 |  | ff_hot | 0.99991 | 1 | met on the schematic |
+| Highest ready while en is low, over vdd | at most 0.1 | 8.2329e-07 |  | ff_hot | 4.9071e-08 | 8.2329e-07 | met on the schematic |
+| Rising phase edges from bias-ready to ready after a supply ramp with en high | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Highest ready during and after a supply ramp until bias-ready, over vdd | at most 0.1 | 3.9081e-06 |  | tt | 1.4315e-06 | 3.9081e-06 | met on the schematic |
+| Rising phase edges from the new bias-ready to ready after en is dropped for 40 us | at least 4, at most 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Highest ready from the second enable to its bias-ready, over vdd | at most 0.1 | 2.2207e-06 |  | ff_hot | 3.1654e-08 | 2.2207e-06 | met on the schematic |
+| Highest ready while en is dropped for 40 us, over vdd | at most 0.1 | 0.0090274 |  | ss_cold | 0.0033293 | 0.0090274 | met on the schematic |
 | Enable to bias-ready, with the lines loaded | at most 100 | 159.23 | us | ss_cold | 45.733 | 159.23 | missed on the schematic |
 | Output stage current gain into the electrode load | at least 6.4, at most 7.2 | 6.9728 |  | ss_cold | 6.8072 | 6.9728 | met on the schematic |
 | Spread of the output stage's gain over 16 fixed-seed mismatch samples | at most 0.02 | 0.011785 |  | tt, sigma/mean of 16 samples | 0.011785 | 0.011785 | met on the schematic |
@@ -102,12 +111,19 @@ The tables below are copied by scripts/results.tcl from the sign-off run .ci/run
 | Supply current of rutsine_cmp while running | at most 60 | 47.134 | nA | tt | 47.134 | 47.134 | met on the schematic (stretch) |
 | Supply current of rutsine_core, gain cell and shaper while running | at most 250 | 245.83 | nA | tt | 245.83 | 245.83 | met on the schematic (stretch) |
 | Supply current of rutsine_out while running | at most 80 | 73.754 | nA | tt | 73.754 | 73.754 | met on the schematic (stretch) |
-| Frequency spread over 16 mismatch samples at tt, which keeps the corners and 3 sigma inside 25% | at most 0.023 | 0.048345 |  | tt, sigma/mean of 16 samples | 0.048345 | 0.048345 | missed on the schematic |
-| Largest output excursion in the 100 us after enable, over the final peak | at most 2 | 0.56064 |  | ff_cold | 0.18133 | 0.56064 | met on the schematic |
-| Largest output excursion after power-down, over the final peak | at most 2 | 1.4317 |  | ss_hot | 0.60454 | 1.4317 | met on the schematic |
+| Frequency spread over 16 mismatch samples at tt, which keeps the corners and 3 sigma inside 25% | at most 0.023 | 0.048347 |  | tt, sigma/mean of 16 samples | 0.048347 | 0.048347 | missed on the schematic |
+| Largest output excursion in the 100 us after enable, over the final peak | at most 2 | 0.56202 |  | ff_cold | 0.1807 | 0.56202 | met on the schematic |
+| Largest output excursion after power-down, over the final peak | at most 2 | 1.5008 |  | ss_hot | 0.61961 | 1.5008 | met on the schematic |
 | Input offset of the core's zero over 16 mismatch samples at tt (gain pair, sinks and forcing sinks) | at most 0.5 | 0.64163 | mV | tt, sigma of 16 samples | 0.64163 | 0.64163 | missed on the schematic |
 | Ripple of vmid over a period, which moves the gain cell's input slope | at most 1 | 6.36 | mV | tt | 6.0439 | 6.36 | missed on the schematic |
 | Phase margin of the reference loop with 3 pF and with no capacitance on the iref pin | at least 45 | 13.268 | deg | ff_cold | 13.268 | 28.752 | missed on the schematic |
+| Model frequency with the block figures of the corner, in the specification's frequency window | at least 7.5, at most 12.5 | 8.119 | kHz | ss_hot | 8.119 | 10.797 | met on the schematic |
+| Model frequency against the transistors at the same corner | at least -2, at most 2 | 0.52194 | % | ss_hot | 0.41947 | 0.52194 | met on the schematic |
+| Model THD less the transistors' at the same corner, which reads lower because the model leaves out the core's distortion at 10 kHz beyond one lag | at least -12, at most 0 | -9.3701 | dB | ss_hot | -9.3701 | -5.9545 | met on the schematic |
+| ready after bias-ready in phase periods on transistors, the fourth rising edge when the first comes three quarters of a period after bias-ready | at least 3.7, at most 3.8 | 3.75 |  | ss_hot | 3.75 | 3.75 | met on the schematic |
+| Supply current of the gated logic and its rail with enable low, the share of the ioff row beside the analog's 8.2 nA | at most 1.8 | 0.17352 | nA | ff_hot | 0.0001689 | 0.17352 | met on the schematic |
+| Average supply current of the gated logic while phase runs at 10 kHz | at most 5 | 4.1376 | nA | tt | 4.1376 | 4.1376 | met on the schematic |
+| Droop of the logic's rail at a phase edge | at most 150 | 87.277 | mV | ff_hot | 56.206 | 87.277 | met on the schematic |
 
 ### Drawn core alone (signoff/core.toml, SIGNOFF PASS)
 

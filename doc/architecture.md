@@ -131,7 +131,7 @@ The x offset gives H2 of about 1.5 times the offset (an FFT of the ideal chain),
 
 ## Wake-up, start-up and power-down
 
-While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state, and the output stays clamped. Once bias-ready is asserted, the park is released and the first threshold comes after a quarter period. The output lets go at the later of bias-ready and its own settling timer. The whole circuit reaches 5% of its final amplitude 182.9 us to 243.3 us after enable at the five corners (sine bench, schematic blocks with the extracted core, `signoff run signoff/rutsine.toml` in the work tree of this commit). After a supply ramp with en high it starts after 266 us at ff_hot, 312 us at tt, 355 us at ss_hot and 422 us at ss_cold (startup bench, `signoff sim signoff/rutsine.toml startup --samples 0` on the same tree; ff_cold stopped with a timestep too small), because the bench source alone charges the pin's 3 pF from 0 V; the pin pre-charge that was taken out gave 189 us to 212 us. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the chip draws 8.2 nA at ff_hot.
+While en is low the iref pin is disconnected, every line discharges and the logic is off. At enable the boosts charge the lines with the timing capacitor parked at vmid and the comparator held in its charging state, and the output stays clamped. Once bias-ready is asserted, the park is released and the first threshold comes after a quarter period. The output lets go at the later of bias-ready and its own settling timer. The whole circuit reaches 5% of its final amplitude 182.9 us to 243.3 us after enable at the five corners (sine bench, schematic blocks with the extracted core, `signoff run signoff/rutsine.toml` in the work tree of this commit). After a supply ramp with en high it starts after 266 us at ff_hot, 270 us at ff_cold, 312 us at tt, 355 us at ss_hot and 422 us at ss_cold (startup bench in .ci/run on a clean clone of commit 031a4f0, with the routed logic; before the logic's charge tolerance was set, ff_cold stopped with a timestep too small), because the bench source alone charges the pin's 3 pF from 0 V; the pin pre-charge that was taken out gave 189 us to 212 us. In power-down every branch from vdd is open, PMOS gates go to vdd and NMOS gates to vss, and the chip draws 8.2 nA at ff_hot.
 
 ## Headroom
 

@@ -13,9 +13,10 @@ current-ratioed comparator. A weak-inversion PMOS pair turns the triangle into
 a differential current x, a back-gate translinear loop in two n-wells maps it
 to z = (x - x^3)/(1 + x^2), and a class-A output stage with a current gain of 7
 pushes and pulls the sine into iout. The gain cell and the shaper form the
-drawn core, rutsine_core. The control logic sine_ctrl is to count phase
-periods and assert ready three whole periods after bias-ready. It is not built
-yet, so this revision has no ready pin.
+drawn core, rutsine_core. The control logic sine_ctrl counts phase periods
+and asserts ready three whole periods after the first phase edge that
+follows bias-ready, so that you can start a measurement on a settled sine.
+It runs on a rail that en switches off, and ready is held low in power-down.
 
 ```
             +--------------------------------------------------------------+
@@ -57,7 +58,7 @@ common-centroid devices.
 | en | input | enable, active high, CMOS levels at vdd, driven through 1 kohm with 100 ns edges in the benches |
 | iout | output | sine current into the electrode load below, which returns to 0.6 V, high impedance while en is low |
 | phase | output | comparator state, full swing, high while the triangle rises, 5 fF load in the benches |
-| ready | output | asserted three whole phase periods after bias-ready, low while en is low (the control logic is not built yet) |
+| ready | output | high from the fourth rising phase edge after bias-ready (three whole periods) until en falls, driven from vdd, low in power-down; 10 fF load in the benches |
 
 ## Operating conditions
 
@@ -90,7 +91,7 @@ is printed as not measured.
 
 <!-- characteristics begin: written by scripts/datasheet.py, do not edit by hand -->
 
-Every figure below comes from the sign-off run .ci/run on a clean clone of commit 3e6bb93, 2026-12-24. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
+Every figure below comes from the sign-off run .ci/run on a clean clone of commit 031a4f0, 2026-12-25. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout, the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -99,38 +100,40 @@ Every figure below comes from the sign-off run .ci/run on a clean clone of commi
 
 | Parameter | Min | Typ | Max | Unit | Limit | From | Status |
 |---|---|---|---|---|---|---|---|
-| Output frequency | 8.078 | 9.566 | 10.75 | kHz | at least 7.5, at most 12.5 | sine bench, extracted core | met |
-| Peak output current | 34.43 | 38.54 | 40.17 | nA | at least 30, at most 50 | sine bench, extracted core | met |
+| Output frequency | 8.077 | 9.566 | 10.75 | kHz | at least 7.5, at most 12.5 | sine bench, extracted core | met |
+| Peak output current | 34.44 | 38.54 | 40.17 | nA | at least 30, at most 50 | sine bench, extracted core | met |
 | THD of the output current | -36.33 | -35.53 | -32.72 | dBc | at most -28 (stretch at most -34) | sine bench, extracted core | met, stretch missed |
-| H2 of the output current | -47.37 | -44.82 | -39.95 | dBc | none | sine bench, extracted core | no limit |
-| H3 of the output current | -39.61 | -36.36 | -34.15 | dBc | none | sine bench, extracted core | no limit |
+| H2 of the output current | -47.35 | -44.82 | -39.95 | dBc | none | sine bench, extracted core | no limit |
+| H3 of the output current | -39.6 | -36.35 | -34.14 | dBc | none | sine bench, extracted core | no limit |
 | Wake-up, en to within 5% of the final amplitude | 182.9 | 212.3 | 243.3 | us | at most 300 | sine bench, extracted core | met |
-| Start-up, supply ramp with en high to within 5% | not measured | not measured | not measured | us | at most 300 | startup bench, extracted core | not measured |
-| Supply power, 10 nA reference counted at vdd | 0.4354 | 0.5227 | 0.6173 | uW | at most 0.6 at tt | sine bench, extracted core | met |
-| Supply current with en low | 0.1746 | 0.5844 | 8.153 | nA | at most 10 | powerdown bench, extracted core | met |
-| Output excursion in the 100 us after en rises, over the final peak | 0.1813 | 0.3279 | 0.5606 |  | at most 2 | sine bench, extracted core | met |
-| Output excursion after en falls, over the final peak | 0.6045 | 0.6045 | 1.432 |  | at most 2 | sine bench, extracted core | met |
+| Start-up, supply ramp with en high to within 5% | 266 | 312 | 422 | us | at most 300 | startup bench, extracted core | missed |
+| Supply power, 10 nA reference counted at vdd | 0.4376 | 0.5262 | 0.7415 | uW | at most 0.6 at tt | sine bench, extracted core | met |
+| Supply current with en low | 0.1767 | 0.607 | 8.496 | nA | at most 10 | powerdown bench, extracted core | met |
+| Output excursion in the 100 us after en rises, over the final peak | 0.1807 | 0.3262 | 0.562 |  | at most 2 | sine bench, extracted core | met |
+| Output excursion after en falls, over the final peak | 0.6196 | 0.6196 | 1.501 |  | at most 2 | sine bench, extracted core | met |
 | Reference loop phase margin, 0 pF and 3 pF on iref | 13.27 | 16.47 | 28.75 | deg | at least 45 | bias_loop bench, schematic | missed |
-| Model amplitude against the transistors | not measured | not measured | not measured | % | at most 5 | model bench, model | not measured |
-| Failed checks of the control logic's bench | not measured | not measured | not measured |  | at most 0 | ctrl_rtl bench, RTL | not measured |
-| Unknown outputs after reset | not measured | not measured | not measured |  | at most 0 | ctrl_reset bench, RTL | not measured |
-| Setup slack of the routed logic, slow and fast | not measured | not measured | not measured | ns | at least 0 | ctrl_flow bench, routed logic | not measured |
-| Hold slack of the routed logic, slow and fast | not measured | not measured | not measured | ns | at least 0 | ctrl_flow bench, routed logic | not measured |
-| Routing, DRC and antenna violations of the logic | not measured | not measured | not measured |  | at most 0 | ctrl_flow bench, routed logic | not measured |
+| ready, rising phase edges from bias-ready to ready | 4 | 4 | 4 |  | at least 4, at most 4 | sine bench, extracted core | met |
+| Model amplitude against the transistors | 0.5093 | 0.8265 | 1.731 | % | at most 5 | model bench, model | met |
+| Model frequency against the transistors | 0.4195 | 0.4506 | 0.5219 | % | at least -2, at most 2 | model bench, model | met |
+| Failed checks of the control logic's bench | 0 | 0 | 0 |  | at most 0 | ctrl_rtl bench, RTL | met |
+| Unknown outputs after reset | 0 | 0 | 0 |  | at most 0 | ctrl_reset bench, RTL | met |
+| Setup slack of the routed logic, slow and fast | 5e4 | 5e4 | 5e4 | ns | at least 0 | ctrl_flow bench, routed logic | met |
+| Hold slack of the routed logic, slow and fast | 0.119 | 0.119 | 0.119 | ns | at least 0 | ctrl_flow bench, routed logic | met |
+| Routing, DRC and antenna violations of the logic | 0 | 0 | 0 |  | at most 0 | ctrl_flow bench, routed logic | met |
 
 Over 16 fixed-seed mismatch samples at tt:
 
 | Parameter | Min | Mean | Max | Sigma | Unit | Limit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency | 8.444 | 9.53 | 10.3 | 0.4607 | kHz | sigma/mean at most 0.023 | sine bench, extracted core | missed |
-| Peak output current | 34.46 | 38.18 | 43.76 | 2.621 | nA | at least 30, at most 50 | sine bench, extracted core | met |
+| Output frequency | 8.443 | 9.529 | 10.3 | 0.4607 | kHz | sigma/mean at most 0.023 | sine bench, extracted core | missed |
+| Peak output current | 34.46 | 38.18 | 43.77 | 2.622 | nA | at least 30, at most 50 | sine bench, extracted core | met |
 | THD of the output current | -37.74 | -31.39 | -23.41 | 3.573 | dBc | at most -28 | sine bench, extracted core | missed |
-| H2 of the output current | -49.07 | -34.74 | -23.71 | 6.421 | dBc | none | sine bench, extracted core | no limit |
-| H3 of the output current | -42.48 | -36.52 | -30.13 | 3.258 | dBc | none | sine bench, extracted core | no limit |
+| H2 of the output current | -49.07 | -34.74 | -23.71 | 6.42 | dBc | none | sine bench, extracted core | no limit |
+| H3 of the output current | -42.47 | -36.52 | -30.12 | 3.257 | dBc | none | sine bench, extracted core | no limit |
 | Wake-up, en to within 5% of the final amplitude | 189.3 | 211.5 | 237.9 | 11.38 | us | none | sine bench, extracted core | no limit |
-| Supply power, 10 nA reference counted at vdd | 0.4882 | 0.5247 | 0.5771 | 0.02625 | uW | none | sine bench, extracted core | no limit |
-| Output excursion in the 100 us after en rises, over the final peak | 0.2615 | 0.3513 | 0.5452 | 0.07833 |  | none | sine bench, extracted core | no limit |
-| Output excursion after en falls, over the final peak | 0.2233 | 0.5236 | 0.846 | 0.144 |  | none | sine bench, extracted core | no limit |
+| Supply power, 10 nA reference counted at vdd | 0.4941 | 0.5285 | 0.5769 | 0.02607 | uW | none | sine bench, extracted core | no limit |
+| Output excursion in the 100 us after en rises, over the final peak | 0.26 | 0.3498 | 0.5435 | 0.07827 |  | none | sine bench, extracted core | no limit |
+| Output excursion after en falls, over the final peak | 0.2233 | 0.5366 | 0.8679 | 0.1481 |  | none | sine bench, extracted core | no limit |
 
 <!-- characteristics end -->
 
@@ -166,11 +169,17 @@ charging spike of the ramp is clipped and its range printed:
 ![Start-up after a supply ramp at tt](datasheet/startup_tt.png)
 
 Frequency, peak current and THD against supply (at 27 C) and against
-temperature (at 1.2 V) come from the Verilog-A model at tt, because a
-transistor sweep is too long for CI. They are written to
-doc/datasheet/model_supply.png and doc/datasheet/model_temperature.png by
-`make datasheet` once the model sweep exists, and this revision does not
-contain them.
+temperature (at 1.2 V) come from the Verilog-A model at tt, with its
+parameters taken from block runs at each point, because a transistor sweep is
+too long for CI. The model's frequency and amplitude agree with the
+transistors within 0.6% and 2% at the five corners, but its THD reads 6 dB to
+9.4 dB below theirs, so read the THD curves for their trend only. The point
+at 1.2 V and 17.5 C did not run (signoff/pending), and each plot names the
+run that made it.
+
+![Model against supply](datasheet/model_supply.png)
+
+![Model against temperature](datasheet/model_temperature.png)
 
 ## Running a deck and remaking the datasheet
 
@@ -209,20 +218,14 @@ the table gives the following misses.
 
 <!-- misses begin: written by scripts/datasheet.py, do not edit by hand -->
 
-In the sign-off run .ci/run on a clean clone of commit 3e6bb93, 2026-12-24, these figures of the table are missed or not measured.
+In the sign-off run .ci/run on a clean clone of commit 031a4f0, 2026-12-25, these figures of the table are missed or not measured.
 
 | Parameter | Over | Status | Report of the run |
 |---|---|---|---|
-| THD of the output current | corners | met, stretch missed | -32.721 dBc (at most -34) at ss_cold; 5 values from -36.332 to -32.721, 1 outside |
-| Start-up, supply ramp with en high to within 5% | corners | not measured | 1 of 5 runs gave no value: at ff_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00047013, timestep = 2.5e-19: trouble with node "xsrc.src", tran simulation(s) aborted and 1 more; see build/signoff/rutsine/spec/startup/ff_cold/run.log |
+| THD of the output current | corners | met, stretch missed | -32.7189 dBc (at most -34) at ss_cold; 5 values from -36.329 to -32.719, 1 outside |
+| Start-up, supply ramp with en high to within 5% | corners | missed | 422 us (at most 300) at ss_cold; 5 values from 266 to 422, 3 outside |
 | Reference loop phase margin, 0 pF and 3 pF on iref | corners | missed | 13.2684 deg (at least 45) at ff_cold; 5 values from 13.268 to 28.752, 5 outside |
-| Model amplitude against the transistors | corners | not measured | there is no [[bench]] named model yet |
-| Failed checks of the control logic's bench | corners | not measured | there is no [[bench]] named ctrl_rtl yet |
-| Unknown outputs after reset | corners | not measured | there is no [[bench]] named ctrl_reset yet |
-| Setup slack of the routed logic, slow and fast | corners | not measured | there is no [[bench]] named ctrl_flow yet |
-| Hold slack of the routed logic, slow and fast | corners | not measured | there is no [[bench]] named ctrl_flow yet |
-| Routing, DRC and antenna violations of the logic | corners | not measured | there is no [[bench]] named ctrl_flow yet |
-| Output frequency | samples | missed | 0.04834531 (at most 0.023) at tt, sigma/mean of 16 samples |
-| THD of the output current | samples | missed | -23.4074 dBc (at most -28) at tt sample 8; 16 values from -37.738 to -23.407, 2 outside |
+| Output frequency | samples | missed | 0.04834663 (at most 0.023) at tt, sigma/mean of 16 samples |
+| THD of the output current | samples | missed | -23.4071 dBc (at most -28) at tt sample 8; 16 values from -37.736 to -23.407, 2 outside |
 
 <!-- misses end -->

@@ -17,3 +17,7 @@ The model follows the fault. Its frequency rises by 12.2% to 15.7% and it still 
 At ss_cold the whole circuit on transistors stopped at 193 us with a timestep too small on the bench source's output node (xsrc.src), so the bench exited with an error there. In a sign-off the fault's run would end as a run that cannot be judged at that corner, not as a catch.
 
 With the fault, the transistors' THD falls to -36.6 dBc to -40.2 dBc and the model's THD is 1.3 dB below it to 0.5 dB above it. At ff_cold the row model_thd_diff (at most 0 dB) would therefore fail, although that row was not written for this fault and its limit was not set by it.
+
+## In CI
+
+The fault run of `.ci/run` on a clean clone of commit 031a4f0 (model bench on the patched tree, core extracted, logic as routed transistors) gave the model 10.92 kHz at tt, 10.19 kHz at ss_cold, 11.11 kHz at ff_hot, 12.32 kHz at ff_cold and 9.21 kHz at ss_hot, and the transistors 10.88, 10.15, 11.06, 12.27 and 9.16 kHz. The whole circuit now ran at ss_cold too, with the charge tolerance that the logic's edges need (doc/notes/ctrl-whole-circuit-timestep.md). model_freq stayed met at every corner, so signoff reports the fault as not caught and it stands in signoff/pending.
