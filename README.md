@@ -133,6 +133,16 @@ The tables below are copied by scripts/results.tcl from the sign-off run .ci/run
 
 <!-- results end -->
 
+The Status column is signoff's, which says "on the schematic" for every row
+of a configuration of kind models. Every bench that instantiates rutsine_core
+(sine, startup, powerdown, currents, loop, shaper and model) simulates the
+core extracted from its layout and the other blocks from their schematics,
+and the sine, startup, powerdown and model benches also run the control logic
+as its routed netlist. The block benches bias,
+bias_loop, osc, cmp, gain and out simulate their block from its schematic.
+The model rows compare the Verilog-A model with that whole circuit. The
+datasheet's From column labels each figure this way.
+
 signoff/pending lists every row that is not met and every part that is not
 built yet, each with its reason. `make pending` prints it.
 
