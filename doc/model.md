@@ -86,7 +86,7 @@ The bench writes its decks, logs and records into the run folder and prints the 
 
 ## Accuracy
 
-The bench compares the model with the whole circuit on transistors (benches/model/circuit.sp, the sine bench's circuit with the extracted core, enable at 20 us, whole periods from 350 us to 860 us). The model's record is whole periods from 400 us to 1.6 ms. The figures below are from `signoff sim signoff/rutsine.toml model --corner NAME` at each corner, with the core extracted and the other blocks from their schematics.
+The bench compares the model with the whole circuit on transistors (benches/model/circuit.sp, the sine bench's circuit with the extracted core, enable at 20 us, whole periods from 350 us to 860 us). The model's record is whole periods from 400 us to 1.6 ms. The figures below are from `signoff sim signoff/rutsine.toml model --corner NAME` at each corner, with the core extracted and the other blocks from their schematics, before the control logic was placed in the top level. The run .ci/run on a clean clone of commit 031a4f0, with the routed logic in the circuit, gave the same errors to two digits (model_amp 0.51% to 1.73%, frequency error 0.42% to 0.52%, THD 6.0 dB to 9.4 dB below).
 
 | Corner | Frequency, model (kHz) | transistors (kHz) | error | Peak, model (nA) | transistors (nA) | error | THD, model (dBc) | transistors (dBc) |
 |---|---|---|---|---|---|---|---|---|

@@ -171,7 +171,7 @@ Out bench, schematic, `signoff sim signoff/rutsine.toml out --corner tt,ss_cold,
 
 The enable excursion at tt is a grid point on the nanosecond edge of the output switches. At ff_hot the bench's DC source runs three times ahead of the stage's line when bias-ready comes 55 us after enable, and the replica holds ga at Iq, so the push starts weak for a few microseconds.
 
-With `--samples 16` at tt the gain spreads by 1.47% (sigma over mean). The clamped stage gives 1.48% over 15 samples with the same bias block (one sample stopped on the solver at the timer's trip), so the rise from the 1.18% above comes from the bias block's new draws. With mismatch left only in the twelve steering, dump and replica devices (`../shared/tools/mismatch_split.sh out spice/out.spice '^X(Puw|Pud|Pdd|Now|Nod|Ndd|R[a-z0-9]+)$'`), the gain spreads by 8e-7 and the offset by 0.3 pA (sigma), so they add nothing to the gain path.
+With `--samples 16` at tt the gain spreads by 1.47% (sigma over mean). The clamped stage gives 1.48% over 15 samples with the same bias block (one sample stopped on the solver at the timer's trip), so the rise from the 1.18% above comes from the bias block's new draws. With mismatch left only in the twelve steering, dump and replica devices (a split run of the out bench with mm_ok=0 on every other device), the gain spreads by 8e-7 and the offset by 0.3 pA (sigma), so they add nothing to the gain path.
 
 Whole circuit, schematic, `signoff sim signoff/rutsine.toml powerdown --corner tt,ss_cold,ff_hot,ff_cold,ss_hot` and `signoff sim signoff/rutsine.toml startup sine --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --samples 0`:
 
