@@ -12,32 +12,6 @@ set edge_slack 2e-6
 # bias-ready, so that the edges themselves stay out of the levels.
 set settle 5e-6
 
-proc case_name {path} {
-    set name [file rootname [file tail $path]]
-    regsub {^ready_} $name {} name
-    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
-        error "$path: \"$name\" cannot name a figure"
-    }
-    return $name
-}
-
-# Every time a column rises (or falls) through a level
-proc edges {data column level {direction rises}} {
-    set t [dict get $data t]
-    set y [dict get $data $column]
-    set sense [expr {$direction eq "falls" ? -1.0 : 1.0}]
-    set found {}
-    for {set i 1} {$i < [dict get $data count]} {incr i} {
-        set y0 [lindex $y [expr {$i - 1}]]
-        set y1 [lindex $y $i]
-        if {$sense * $y0 < $sense * $level && $sense * $y1 >= $sense * $level} {
-            set t0 [lindex $t [expr {$i - 1}]]
-            lappend found [expr {$t0 + ($level - $y0) * ([lindex $t $i] - $t0) / ($y1 - $y0)}]
-        }
-    }
-    return $found
-}
-
 # Highest or lowest sample of a column over [from, to]
 proc extreme {data column which from to} {
     set found {}
@@ -65,8 +39,8 @@ proc measure_case {path vdd} {
 
     # Find the last enable and the power-down intervals before it and after
     set enable [waveform::edge $data en $half last]
-    set rises [edges $data en $half]
-    set falls [edges $data en $half falls]
+    set rises [waveform::edges $data en $half]
+    set falls [waveform::edges $data en $half {} falls]
 
     # Find bias-ready and ready after the last enable
     set bias [waveform::edge $data rdy $half first $enable]
@@ -75,14 +49,14 @@ proc measure_case {path vdd} {
     # Count the phase periods that ready waits after bias-ready
     set count 0
     if {$ready > $bias} {
-        foreach time [edges $data phase $half] {
+        foreach time [waveform::edges $data phase $half] {
             if {$time > $bias && $time <= $ready + $edge_slack} {
                 incr count
             }
         }
     }
     waveform::progress ready_figures [format "%s: enable at %.2f us, bias-ready at %.2f us, ready at %.2f us after %d phase edges" \
-        [case_name $path] [expr {$enable * 1e6}] [expr {$bias * 1e6}] [expr {$ready * 1e6}] $count]
+        [waveform::case_name $path ready_] [expr {$enable * 1e6}] [expr {$bias * 1e6}] [expr {$ready * 1e6}] $count]
 
     # Judge ready low until bias-ready and high from its edge to power-down
     set disable $stop
@@ -132,7 +106,7 @@ proc measure {paths} {
     set names {}
     set figures {}
     foreach path $paths {
-        set name [case_name $path]
+        set name [waveform::case_name $path ready_]
         if {$name in $names} {
             error "$path: case $name is given twice"
         }

@@ -6,15 +6,6 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 set ramp_level 0.9
 set final_share 0.4
 
-proc case_name {path} {
-    set name [file rootname [file tail $path]]
-    regsub {^startup_} $name {} name
-    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
-        error "$path: \"$name\" cannot name a figure"
-    }
-    return $name
-}
-
 proc start_time {name path vdd} {
     global ramp_level final_share
 
@@ -46,7 +37,7 @@ proc measure {paths} {
     set worst {}
     set cases {}
     foreach path $paths {
-        set name [case_name $path]
+        set name [waveform::case_name $path startup_]
         if {[dict exists $cases $name]} {
             error "$path: case $name is given twice"
         }

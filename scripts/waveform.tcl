@@ -191,9 +191,9 @@ proc waveform::average {data column from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Time where a column first or last rises through a level, from time after
-# on, or falls through it with direction falls
-proc waveform::edge {data column level which {after {}} {direction rises}} {
+# Every time a column rises through a level, from time after on, or falls
+# through it with direction falls
+proc waveform::edges {data column level {after {}} {direction rises}} {
     set t [dict get $data t]
     set y [dict get $data $column]
     set sense [expr {$direction eq "falls" ? -1.0 : 1.0}]
@@ -206,16 +206,30 @@ proc waveform::edge {data column level which {after {}} {direction rises}} {
         set y1 [lindex $y $i]
         if {$sense * $y0 < $sense * $level && $sense * $y1 >= $sense * $level} {
             set t0 [lindex $t [expr {$i - 1}]]
-            set found [expr {$t0 + ($level - $y0) * ([lindex $t $i] - $t0) / ($y1 - $y0)}]
-            if {$which eq "first"} {
-                break
-            }
+            lappend found [expr {$t0 + ($level - $y0) * ([lindex $t $i] - $t0) / ($y1 - $y0)}]
         }
     }
-    if {$found eq ""} {
+    return $found
+}
+
+# Time where a column first or last rises through a level, from time after
+# on, or falls through it with direction falls
+proc waveform::edge {data column level which {after {}} {direction rises}} {
+    set found [edges $data $column $level $after $direction]
+    if {[llength $found] == 0} {
         error [format "%s: %s never %s through %.4g V" [dict get $data path] $column $direction $level]
     }
-    return $found
+    return [lindex $found [expr {$which eq "first" ? 0 : "end"}]]
+}
+
+# Name of a case from its record's file, less a prefix such as startup_
+proc waveform::case_name {path prefix} {
+    set name [file rootname [file tail $path]]
+    regsub "^$prefix" $name {} name
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+        error "$path: \"$name\" cannot name a figure"
+    }
+    return $name
 }
 
 # Alternating crossings of iout through offset from time start on, each

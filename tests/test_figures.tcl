@@ -92,6 +92,8 @@ proc late_tone {t} {
 
 # Trace writer and script runner
 
+source [file join $here script_run.tcl]
+
 proc write_trace {name args} {
     set options [dict merge {
         -duration 1.2e-3 -step 1e-7 -en {en_window 20e-6 1.15e-3}
@@ -110,42 +112,8 @@ proc write_trace {name args} {
     return $path
 }
 
-proc run {script args} {
-    set options [dict merge {-vdd 1.2} [lrange $args 0 end-1]]
-    set files [lindex $args end]
-    set saved [array get ::env SIGNOFF_VDD]
-    if {[dict get $options -vdd] eq "unset"} {
-        unset -nocomplain ::env(SIGNOFF_VDD)
-    } else {
-        set ::env(SIGNOFF_VDD) [dict get $options -vdd]
-    }
-    set outputs [file join $::scratch stdout.txt]
-    set errors [file join $::scratch stderr.txt]
-    set code [catch {exec [info nameofexecutable] $script {*}$files > $outputs 2> $errors} - details]
-    if {$code} {
-        lassign [dict get $details -errorcode] kind pid status
-        set code [expr {$kind eq "CHILDSTATUS" ? $status : 127}]
-    }
-    unset -nocomplain ::env(SIGNOFF_VDD)
-    array set ::env $saved
-
-    set channel [open $outputs]
-    set output [read $channel]
-    close $channel
-    set channel [open $errors]
-    set message [read $channel]
-    close $channel
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [dict create code $code output $output figures $figures message $message]
-}
-
 proc sine {args} {
-    dict get [run $::sine_script {*}$args] figures
+    dict get [run_script $::sine_script {*}$args] figures
 }
 
 proc near {value expected tolerance} {
@@ -213,7 +181,7 @@ test sine-1.6 {wake of a sine running before enable within one period} {
 } 1
 
 test sine-1.7 {figures printed in order and nothing else on stdout} {
-    set result [run $sine_script [file join $scratch pure.dat]]
+    set result [run_script $sine_script [file join $scratch pure.dat]]
     set names {}
     foreach line [split [string trim [dict get $result output]] \n] {
         regexp {^(\w+) = [-+0-9.eE]+$} $line -> name
@@ -427,8 +395,8 @@ set ramp [write_trace startup_ramp.dat -duration 1.6e-3 -step 2e-7 \
     -en {en_ramp 10e-6 510e-6} -iout [list tone 40e-9 {} 460e-6 rise $tau]]
 set toggle [write_trace startup_toggle.dat -duration 1.6e-3 -step 2e-7 \
     -en en_toggle -iout toggle_tone]
-set forward [run $startup_script [list $ramp $toggle]]
-set backward [run $startup_script [list $toggle $ramp]]
+set forward [run_script $startup_script [list $ramp $toggle]]
+set backward [run_script $startup_script [list $toggle $ramp]]
 
 test startup-5.1 {ramp case settles from the 90% point of the supply} {
     near [dict get $forward figures start_ramp_us] [expr {$tau * log(20) * 1e6}] 50
@@ -450,7 +418,7 @@ test startup-5.4 {one line a case after start_us} {
 } {start_us start_toggle_us start_ramp_us}
 
 test startup-5.5 {a bad case fails the whole run with no figure} {
-    set result [run $startup_script [list $ramp [file join $cases garbled.dat]]]
+    set result [run_script $startup_script [list $ramp [file join $cases garbled.dat]]]
     list [expr {[dict get $result code] != 0}] [dict get $result output] \
         [regexp {line 4} [dict get $result message]]
 } {1 {} 1}
@@ -458,7 +426,7 @@ test startup-5.5 {a bad case fails the whole run with no figure} {
 test startup-5.6 {the final amplitude comes from after the reference only} {
     set late [write_trace startup_late.dat -duration 1.8e-3 -step 2e-7 \
         -en en_late -iout late_tone]
-    set result [run $startup_script [list $late]]
+    set result [run_script $startup_script [list $late]]
     # Settled from the first whole half period that the tracker takes
     list [dict get $result code] [near [dict get $result figures start_late_us] 75 30]
 } {0 1}
@@ -466,7 +434,7 @@ test startup-5.6 {the final amplitude comes from after the reference only} {
 # Bad input
 
 proc fails {script pattern args} {
-    set result [run $script {*}$args]
+    set result [run_script $script {*}$args]
     list [expr {[dict get $result code] != 0}] [dict get $result output] \
         [regexp -- $pattern [dict get $result message]]
 }

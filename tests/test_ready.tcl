@@ -7,6 +7,7 @@ configure -verbose {body pass skip error} {*}$argv
 set here [file dirname [file normalize [info script]]]
 set ready_script [file join [file dirname $here] scripts ready_figures.tcl]
 set cases [file join $here cases]
+source [file join $here script_run.tcl]
 
 set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch [file join $base rutsine_ready_[pid]]
@@ -60,31 +61,7 @@ proc write_trace {name args} {
 }
 
 proc run {args} {
-    set options [dict merge {-vdd 1.2} [lrange $args 0 end-1]]
-    set ::env(SIGNOFF_VDD) [dict get $options -vdd]
-    set outputs [file join $::scratch stdout.txt]
-    set errors [file join $::scratch stderr.txt]
-    set code [catch {exec [info nameofexecutable] $::ready_script {*}[lindex $args end] \
-        > $outputs 2> $errors} - details]
-    if {$code} {
-        lassign [dict get $details -errorcode] kind pid status
-        set code [expr {$kind eq "CHILDSTATUS" ? $status : 127}]
-    }
-    unset ::env(SIGNOFF_VDD)
-
-    set channel [open $outputs]
-    set output [read $channel]
-    close $channel
-    set channel [open $errors]
-    set message [read $channel]
-    close $channel
-    set figures {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [dict create code $code output $output figures $figures message $message]
+    run_script $::ready_script {*}$args
 }
 
 proc figures {args} {
