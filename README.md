@@ -52,7 +52,7 @@ far with its cause and fix.
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
 
-The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit 2c87ebc, 2026-12-25.
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit f2ad226, 2026-12-25.
 
 ### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
 
