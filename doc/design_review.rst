@@ -393,6 +393,13 @@ build of the plan on the real bias and shaper.
      - low
      - Iq sinks of about 100 um2, the offset stated.
      - amp_mismatch
+   * - A7
+     - As en falls, iout kicks beyond twice the final peak for tens of
+       nanoseconds at every corner, between 0.2 us grid points; found after
+       this review.
+     - low
+     - Kept; the specification sets no limit; grid named.
+     - off_excursion, grid only
 
 Review of the shared-ratio comparator
 -------------------------------------

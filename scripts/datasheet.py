@@ -516,7 +516,7 @@ CHARACTERISTICS = [
     ("Supply current with en low", ("row", "ioff"), None, "nA"),
     ("Output excursion in the 100 us after en rises, over the final peak",
      ("row", "on_excursion"), ("figure", "sine", "on_excursion", None), ""),
-    ("Output excursion after en falls, over the final peak",
+    ("Output excursion after en falls, on a 0.2 us grid, over the final peak",
      ("row", "off_excursion"), ("figure", "sine", "off_excursion", None), ""),
     ("Reference loop phase margin, 0 pF and 3 pF on iref", ("row", "bias_loop_pm"), None, "deg"),
     ("ready, rising phase edges from bias-ready to ready", ("row", "ready_edges"), None, ""),

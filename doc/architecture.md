@@ -48,7 +48,7 @@ The output stage is class A, and both of its gain mirrors are PMOS, so that push
 
 The sinks are copies of the stage's own sink line, one of the shaper's matched source units into a stack of sixteen, so they follow the D5 and D6 sinks that set the DC of oa and ob. Each path is sized by Pelgrom for a gain sigma of 2% or less (17.5 um2 PMOS units, 35 um2 NMOS fingers), and the out bench gives 1.2% to 1.5% over 16 samples. The remainder's offset is about 0.44 nA (sigma), so Iq = 5.4 nA is four times its 3-sigma offset and neither side cuts off in any sample. A 0.5 pF pad on the push diode makes the push lag as much as the pull with its NMOS stage, which cancels H2.
 
-The push and pull diodes are clamped (ga and gb at vdd, the NMOS diode at vss) until en, bias-ready and a settling timer all hold. The timer charges 1 pF from a source unit through a long thick-oxide limiter from enable, so it runs out 55 us to 165 us after enable, after the lines' overshoot. At power-down en clamps them at once. This holds the output's excursion at enable and at power-down within the final peak. doc/notes/out-class-a.md gives the stage's figures and failures, and a release by steering that was built and not kept.
+The push and pull diodes are clamped (ga and gb at vdd, the NMOS diode at vss) until en, bias-ready and a settling timer all hold. The timer charges 1 pF from a source unit through a long thick-oxide limiter from enable, so it runs out 55 us to 165 us after enable, after the lines' overshoot. At power-down en clamps them at once. This holds the output's excursion at enable within the final peak. At power-down the clamps' fast edges kick iout beyond twice the final peak for tens of nanoseconds. doc/notes/out-class-a.md gives the stage's figures and failures, and a release by steering that was built and not kept.
 
 ## Comparator thresholds
 

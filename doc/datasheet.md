@@ -139,8 +139,11 @@ Over 16 fixed-seed mismatch samples at tt:
 
 The supply power is held to its limit at tt only, and the other corners are
 printed for your budget. The excursions are the largest output current in the
-window, divided by the final peak. The mismatch samples are fixed-seed draws
-of the kit's mismatch model at tt, the same in every run.
+window, divided by the final peak. They are read on the sine bench's 0.2 us
+grid. As en falls, iout carries a kick of tens of nanoseconds that the grid
+leaves out, and it exceeds twice the final peak at every corner. The mismatch
+samples are fixed-seed draws of the kit's mismatch model at tt, the same in
+every run.
 
 ## Typical curves
 
