@@ -12,3 +12,20 @@ planted fault fault_cmp_ratio_model.
 Not fixed. A looser charge tolerance stopped the solver, and the locked
 mismatch rows need the 16 sine samples. The row ci_time in signoff/pending
 holds it open.
+
+## Time-outs on a slower machine
+
+The clean-clone `.ci/run` of commit 390e7db took 80 minutes on a machine of
+the same kind (8 cores). Read from the file times of its run folders, the
+21 sine runs took 468 s to 591 s each, about twice the 270 s above, against a
+time-out of 10 minutes. The startup runs took 690 s to 784 s, and the one at
+ff_cold had not finished its second case when its time-out of 15 minutes
+stopped it, so the startup rows had no value at ff_cold and the run failed.
+Nothing of the circuit or the benches had changed since the runs of
+43 minutes.
+
+Cause: the time-outs were set near the run times of a faster machine.
+
+Fix: the time-outs guard against a simulation that hangs, and they judge no
+figure, so they are now 20 minutes for the sine bench and 30 minutes for the
+startup bench. A run that does not finish in them still fails.
