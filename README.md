@@ -52,7 +52,7 @@ far with its cause and fix.
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
 
-The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit f2ad226, 2026-12-25.
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25.
 
 ### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
 
@@ -113,7 +113,7 @@ The tables below are copied by scripts/results.tcl from the sign-off run .ci/run
 | Supply current of rutsine_out while running | at most 80 | 73.754 | nA | tt | 73.754 | 73.754 | met on the schematic (stretch) |
 | Frequency spread over 16 mismatch samples at tt, which keeps the corners and 3 sigma inside 25% | at most 0.023 | 0.048347 |  | tt, sigma/mean of 16 samples | 0.048347 | 0.048347 | missed on the schematic |
 | Largest output excursion in the 100 us after enable, over the final peak | at most 2 | 0.56202 |  | ff_cold | 0.1807 | 0.56202 | met on the schematic |
-| Largest output excursion after power-down, over the final peak | at most 2 | 1.5008 |  | ss_hot | 0.61961 | 1.5008 | met on the schematic |
+| Largest output excursion after power-down, on a 0.2 us grid, over the final peak | at most 2 | 1.5008 |  | ss_hot | 0.61961 | 1.5008 | met on the schematic |
 | Input offset of the core's zero over 16 mismatch samples at tt (gain pair, sinks and forcing sinks) | at most 0.5 | 0.64163 | mV | tt, sigma of 16 samples | 0.64163 | 0.64163 | missed on the schematic |
 | Ripple of vmid over a period, which moves the gain cell's input slope | at most 1 | 6.36 | mV | tt | 6.0439 | 6.36 | missed on the schematic |
 | Phase margin of the reference loop with 3 pF and with no capacitance on the iref pin | at least 45 | 13.268 | deg | ff_cold | 13.268 | 28.752 | missed on the schematic |

@@ -91,7 +91,7 @@ is printed as not measured.
 
 <!-- characteristics begin: written by scripts/datasheet.py, do not edit by hand -->
 
-Every figure below comes from the sign-off run .ci/run on a clean clone of commit f2ad226, 2026-12-25. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout, the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
+Every figure below comes from the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout, the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ Every figure below comes from the sign-off run .ci/run on a clean clone of commi
 | Supply power, 10 nA reference counted at vdd | 0.4376 | 0.5262 | 0.7415 | uW | at most 0.6 at tt | sine bench, extracted core | met |
 | Supply current with en low | 0.1767 | 0.607 | 8.496 | nA | at most 10 | powerdown bench, extracted core | met |
 | Output excursion in the 100 us after en rises, over the final peak | 0.1807 | 0.3262 | 0.562 |  | at most 2 | sine bench, extracted core | met |
-| Output excursion after en falls, over the final peak | 0.6196 | 0.6196 | 1.501 |  | at most 2 | sine bench, extracted core | met |
+| Output excursion after en falls, on a 0.2 us grid, over the final peak | 0.6196 | 0.6196 | 1.501 |  | at most 2 | sine bench, extracted core | met |
 | Reference loop phase margin, 0 pF and 3 pF on iref | 13.27 | 16.47 | 28.75 | deg | at least 45 | bias_loop bench, schematic | missed |
 | ready, rising phase edges from bias-ready to ready | 4 | 4 | 4 |  | at least 4, at most 4 | sine bench, extracted core | met |
 | Model amplitude against the transistors | 0.5093 | 0.8265 | 1.731 | % | at most 5 | model bench, model | met |
@@ -133,7 +133,7 @@ Over 16 fixed-seed mismatch samples at tt:
 | Wake-up, en to within 5% of the final amplitude | 189.3 | 211.5 | 237.9 | 11.38 | us | none | sine bench, extracted core | no limit |
 | Supply power, 10 nA reference counted at vdd | 0.4941 | 0.5285 | 0.5769 | 0.02607 | uW | none | sine bench, extracted core | no limit |
 | Output excursion in the 100 us after en rises, over the final peak | 0.26 | 0.3498 | 0.5435 | 0.07827 |  | none | sine bench, extracted core | no limit |
-| Output excursion after en falls, over the final peak | 0.2233 | 0.5366 | 0.8679 | 0.1481 |  | none | sine bench, extracted core | no limit |
+| Output excursion after en falls, on a 0.2 us grid, over the final peak | 0.2233 | 0.5366 | 0.8679 | 0.1481 |  | none | sine bench, extracted core | no limit |
 
 <!-- characteristics end -->
 
@@ -221,7 +221,7 @@ the table gives the following misses.
 
 <!-- misses begin: written by scripts/datasheet.py, do not edit by hand -->
 
-In the sign-off run .ci/run on a clean clone of commit f2ad226, 2026-12-25, these figures of the table are missed or not measured.
+In the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25, these figures of the table are missed or not measured.
 
 | Parameter | Over | Status | Report of the run |
 |---|---|---|---|

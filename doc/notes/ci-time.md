@@ -29,3 +29,7 @@ Cause: the time-outs were set near the run times of a faster machine.
 Fix: the time-outs guard against a simulation that hangs, and they judge no
 figure, so they are now 20 minutes for the sine bench and 30 minutes for the
 startup bench. A run that does not finish in them still fails.
+
+The clean-clone run of commit ba76109 on the same machine then passed in
+84 minutes, with sine runs (by the same file times) of 430 s to 606 s and a startup run of 967 s at
+ff_cold, both beyond the former time-outs.
