@@ -31,5 +31,5 @@ figure, so they are now 20 minutes for the sine bench and 30 minutes for the
 startup bench. A run that does not finish in them still fails.
 
 The clean-clone run of commit ba76109 on the same machine then passed in
-84 minutes, with sine runs (by the same file times) of 430 s to 606 s and a startup run of 967 s at
-ff_cold, both beyond the former time-outs.
+84 minutes. By the same file times its sine runs took 430 s to 606 s and its
+startup run at ff_cold 967 s, both beyond the former time-outs.
