@@ -52,7 +52,7 @@ far with its cause and fix.
 
 <!-- results begin: written by scripts/results.tcl, do not edit by hand -->
 
-The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25.
+The tables below are copied by scripts/results.tcl from the sign-off run .ci/run on a clean clone of commit b2a984c, 2026-12-25.
 
 ### Whole circuit (signoff/rutsine.toml, SIGNOFF OPEN)
 

@@ -91,7 +91,7 @@ is printed as not measured.
 
 <!-- characteristics begin: written by scripts/datasheet.py, do not edit by hand -->
 
-Every figure below comes from the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout, the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
+Every figure below comes from the sign-off run .ci/run on a clean clone of commit b2a984c, 2026-12-25. Min and max are taken over the corners tt, ss_cold, ff_hot, ff_cold, ss_hot, and typ is tt. In the From column, extracted core means transistors with rutsine_core extracted from its layout, the control logic as its routed netlist and the other blocks from their schematics, schematic means the block alone from its schematic, model means the Verilog-A model, and RTL and routed logic mean the control logic.
 
 | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -221,7 +221,7 @@ the table gives the following misses.
 
 <!-- misses begin: written by scripts/datasheet.py, do not edit by hand -->
 
-In the sign-off run .ci/run on a clean clone of commit ba76109, 2026-12-25, these figures of the table are missed or not measured.
+In the sign-off run .ci/run on a clean clone of commit b2a984c, 2026-12-25, these figures of the table are missed or not measured.
 
 | Parameter | Over | Status | Report of the run |
 |---|---|---|---|
